@@ -1,0 +1,87 @@
+"""Deck assembly and ngspice runs for the command benches."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# Control lines of lithe_analog in port order, each followed by its complement
+LINES = ["bgen", "s1", "s2", "g", "sel1", "sel2", "en",
+         "trim0", "trim1", "trim2", "trim3", "trim4"]
+
+
+def control_ports():
+    ports = []
+    for line in LINES:
+        complement = line.replace("trim", "trimb") if line.startswith("trim") else line + "b"
+        ports += [line, complement]
+    return ports
+
+
+class Corner:
+    """The corner that signoff hands to a command bench."""
+
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vddl = float(os.environ["SIGNOFF_VDDL"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SystemExit(f"error: {missing} is not set; run this bench under signoff")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+        init += [f"osdi {KIT / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
+        (self.folder / ".spiceinit").write_text("\n".join(init) + "\n")
+
+    def header_at(self, temp):
+        """The corner's header with its temperature replaced."""
+        text, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp}", self.header)
+        if count != 1:
+            raise MeasureError("the corner header has no single .temp line")
+        return text
+
+    def deck(self, title, body, temp=None):
+        header = self.header if temp is None else self.header_at(temp)
+        analog = (ROOT / "spice/lithe_analog.sp").read_text()
+        return "\n".join([f"* {title}", header, self.netlist, analog, body, ".end", ""])
+
+    def run(self, name, text):
+        """Run one deck in the corner's folder and return its log; a failed run raises."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(text)
+        with open(log, "w") as output:
+            status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                    stdout=output, stderr=subprocess.STDOUT)
+        result = log.read_text(errors="replace")
+        checked = cosim_reversals(result, name)
+        if status.returncode != 0 or re.search(r"(?m)^Error|fatal|aborted", checked):
+            raise MeasureError(f"ngspice failed on {deck}, see {log}")
+        return result
+
+
+# Icarus cannot step back, so a rejected analog step after an input event shows as a time
+# reversal. A few ns against the sequencer's ms events moves no switch; more than that fails.
+REVERSAL = re.compile(r"(?m)^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!\n")
+LARGEST_REVERSAL = 10e-9
+
+
+def cosim_reversals(log, name):
+    """The log without tolerated cosim time reversals, which are reported as a note."""
+    reversals = [float(ahead) - float(back) for ahead, back in REVERSAL.findall(log)]
+    if not reversals:
+        return log
+    if max(reversals) > LARGEST_REVERSAL:
+        raise MeasureError(f"{name}: cosim time reversal of {max(reversals) * 1e9:.3g} ns")
+    print(f"note: {name}: {len(reversals)} cosim time reversals, the largest "
+          f"{max(reversals) * 1e9:.3g} ns")
+    return REVERSAL.sub("", log)

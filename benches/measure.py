@@ -1,0 +1,116 @@
+"""Waveform measures of the LITHE benches.
+
+Every function takes sampled waveforms as NumPy arrays and raises MeasureError
+when the waveform cannot give the figure, so a bench never prints a default.
+"""
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale, as a dict."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != len(names) + 1:
+        raise MeasureError(f"{path}: expected {len(names) + 1} columns, got {data.shape[1]} "
+                           f"in {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time is not increasing or a value is not finite")
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, index + 1]
+    return columns
+
+
+def rising_edges(time, value, threshold):
+    """Times where value crosses threshold upwards, linearly interpolated."""
+    below = value < threshold
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def falling_edges(time, value, threshold):
+    return rising_edges(time, -value, -threshold)
+
+
+def value_at(time, value, when):
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"{when:.6g} s lies outside the run ({time[0]:.6g} to {time[-1]:.6g} s)")
+    return float(np.interp(when, time, value))
+
+
+def mean_between(time, value, start, stop):
+    """Time average of value from start to stop (trapezoids on the simulator's own steps)."""
+    if not start < stop:
+        raise MeasureError("the averaging window is empty")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([value_at(time, value, start)], value[inside], [value_at(time, value, stop)]))
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
+def refresh_step(time, vout, starts, window):
+    """Largest |VOUT - VOUT just before the refresh| over every refresh window."""
+    if len(starts) == 0:
+        raise MeasureError("no refresh to judge")
+    worst = 0.0
+    for start in starts:
+        before = value_at(time, vout, start)
+        stop = start + window
+        value_at(time, vout, stop)
+        inside = (time >= start) & (time <= stop)
+        worst = max(worst, float(np.max(np.abs(vout[inside] - before))))
+    return worst
+
+
+def output_error(time, vout, start, target):
+    """Largest |VOUT - target| from start to the end of the run."""
+    value_at(time, vout, start)
+    inside = time >= start
+    return float(np.max(np.abs(vout[inside] - target)))
+
+
+def settle_time(time, vout, enable, refresh, final_at, tolerance):
+    """Time from enable to the last moment before the refresh that VOUT lies more than
+    tolerance from its value at final_at, which is taken after that refresh."""
+    if not enable < refresh < final_at:
+        raise MeasureError("enable, refresh and final times are out of order")
+    final = value_at(time, vout, final_at)
+    value_at(time, vout, enable)
+    inside = (time >= enable) & (time < refresh)
+    outside = inside & (np.abs(vout - final) > tolerance)
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return float(time[last] - enable)
+
+
+def hold_shift(time, hold, vbg, s2, threshold, change, settle=0.5e-3, lead=1e-6):
+    """Largest move of HOLD caused by a mode change at time change.
+
+    Three parts are judged: HOLD from the change until S2 next closes (a hold that is
+    disturbed), each refresh after the change as HOLD settle after S2 opens against VBG
+    just before (a refresh that is corrupted), and HOLD after the last opening to the end."""
+    value_at(time, hold, change)
+    closes = [when for when in rising_edges(time, s2, threshold) if when > change]
+    opens = [when for when in falling_edges(time, s2, threshold) if when > change]
+    if not opens:
+        raise MeasureError("S2 never opens after the mode change")
+    shifts = []
+    if s2[np.searchsorted(time, change)] < threshold:
+        stop = closes[0] if closes else time[-1]
+        window = (time >= change) & (time < stop)
+        shifts.append(np.max(np.abs(hold[window] - value_at(time, hold, change))))
+    for opened in opens:
+        shifts.append(abs(value_at(time, hold, opened + settle) - value_at(time, vbg, opened - lead)))
+    held = value_at(time, hold, opens[-1] + settle)
+    window = time >= opens[-1] + settle
+    shifts.append(np.max(np.abs(hold[window] - held)))
+    return float(max(shifts))

@@ -1,0 +1,118 @@
+"""Sources, trim search and event report shared by the whole-circuit benches."""
+import re
+
+from lithe_sim import ROOT, control_ports
+from measure import MeasureError, falling_edges, rising_edges
+
+# Saved vectors of a whole-circuit run, in wrdata column order
+SAVED = ["vout", "ivdd", "bgen", "s1", "s2", "g", "sel1", "sel2", "hold", "vbgf", "vbg", "guard",
+         "atest"]
+VECTORS = ["v(vout)", "i(vdd)", "v(xdut.h_bgen)", "v(xdut.h_s1)", "v(xdut.h_s2)",
+           "v(xdut.h_g)", "v(xdut.h_sel1)", "v(xdut.h_sel2)", "v(xdut.hold)", "v(xdut.vbgf)",
+           "v(xdut.vbg)", "v(xdut.guard)", "v(atest)"]
+
+# TM=01 state of the control lines, as the sequencer holds it
+TRIM_STATE = {"bgen": 1, "s1": 1, "s2": 1, "g": 0, "sel1": 0, "sel2": 1, "en": 1}
+
+DUT = "XDUT vdd 0 vout atest " + " ".join(control_ports()) + " lithe_analog"
+SUPPLIES = "Vdd vdd 0 {vdd}\nVddl vddl 0 {vddl}\n"
+LOADS = "Cload vout 0 200p\nCpad atest 0 1p\n"
+# ATEST with a tester on it: 10 pF and an input that draws under 5 nA
+TESTER = LOADS + "Ctester atest 0 10p\nRtester atest 0 1G\n"
+
+
+def driven(name, level):
+    """A static VDDL-level line through 1 kOhm."""
+    return f"V{name} {name}_s 0 dc {level}\nR{name} {name}_s {name} 1k\n"
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def static_lines(state, code, vddl):
+    lines = dict(state)
+    lines.update({f"trim{bit}": value for bit, value in enumerate(bits(code))})
+    text = ""
+    for line, value in lines.items():
+        complement = line.replace("trim", "trimb") if line.startswith("trim") else line + "b"
+        text += driven(line, vddl * value) + driven(complement, vddl * (1 - value))
+    return text
+
+
+def trim_search(corner):
+    """The code whose VOUT lies nearest 1.200 V at 27 C in the TM=01 state."""
+    body = SUPPLIES + LOADS + DUT + "\n" + static_lines(TRIM_STATE, 16, corner.vddl)
+    body += ".control\nset num_threads=1\n"
+    for code in range(32):
+        for bit, value in enumerate(bits(code)):
+            body += f"alter @vtrim{bit}[dc] = {corner.vddl * value}\n"
+            body += f"alter @vtrimb{bit}[dc] = {corner.vddl * (1 - value)}\n"
+        body += ("op\nlet vo = v(vout)\nlet vb = v(xdut.vbg)\nlet idd = -i(vdd)\n"
+                 f'echo "trim {code} $&vo $&vb $&idd"\n')
+    body += "quit\n.endc\n"
+    log = corner.run("trim", corner.deck("trim search at 27 C", body, temp=27))
+
+    found = {}
+    for code, vout, vbg, idd in re.findall(r"(?m)^trim (\d+) (\S+) (\S+) (\S+)$", log):
+        if float(vbg) < 0.9:
+            raise MeasureError(f"trim code {code}: the core is not running (VBG {vbg} V)")
+        found[int(code)] = float(vout)
+    if sorted(found) != list(range(32)):
+        raise MeasureError(f"trim search printed {len(found)} of 32 codes")
+    return min(found, key=lambda code: abs(found[code] - 1.2))
+
+
+def driver():
+    """The sequencer's d_cosim driver and its model, with the compiled RTL's absolute path."""
+    vvp = ROOT / "build/rtl/lithe_seq.vvp"
+    if not vvp.exists():
+        raise MeasureError(f"{vvp} is missing; run make rtl")
+    model = f'.model lithe_seq_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"]\n'
+    return (ROOT / "benches/seq_driver.sp").read_text() + model
+
+
+def run_body(corner, code, enable, stop, data, modes=((0.0, 0),), loads=LOADS):
+    """Sequencer and analog part from EN, saving SAVED into data. modes lists (time, TM)
+    steps, each taken with a 100 ns edge."""
+    body = SUPPLIES + loads + driver() + "\n" + DUT + "\n"
+    body += ("XSEQ vddl 0 clk en tm0 tm1 trim0 trim1 trim2 trim3 trim4 "
+             + " ".join(control_ports()) + " lithe_seq_drv\n")
+    body += "Vclk clk_s 0 pulse(0 {vddl} 0.5m 100n 100n 0.4999m 1m)\nRclk clk_s clk 1k\n"
+    body += f"Ven en_s 0 pwl(0 0 {enable} 0 {enable + 100e-9} {{vddl}})\nRen en_s en 1k\n"
+    for bit in range(2):
+        points = []
+        for when, mode in modes:
+            level = corner.vddl * ((mode >> bit) & 1)
+            if points:
+                points.append(f"{when} {points[-1].split()[1]}")
+            points.append(f"{when + 100e-9 if points else 0} {level}")
+        body += f"Vtm{bit} tm{bit}_s 0 pwl({' '.join(points)})\nRtm{bit} tm{bit}_s tm{bit} 1k\n"
+    for bit, value in enumerate(bits(code)):
+        body += f"Vtrim{bit} trim{bit}_s 0 dc {corner.vddl * value}\nRtrim{bit} trim{bit}_s trim{bit} 1k\n"
+    body += ".control\nset num_threads=1\n"
+    body += "save " + " ".join(VECTORS) + "\n"
+    body += f"tran 10u {stop} 0 10u\n"
+    body += f"set wr_singlescale\nwrdata {data} " + " ".join(VECTORS) + "\nquit\n.endc\n"
+    return body
+
+
+def print_events(wave, half, starts):
+    """One line a BG_EN pulse with the switch events in order, in ms from its cycle 0."""
+    time = wave["time"]
+    kinds = [("g opens", falling_edges, "g"), ("s1 closes", rising_edges, "s1"),
+             ("s2 closes", rising_edges, "s2"), ("s2 opens", falling_edges, "s2"),
+             ("s1 opens", falling_edges, "s1"), ("g closes", rising_edges, "g"),
+             ("bg_en falls", falling_edges, "bgen"), ("sel2 closes", rising_edges, "sel2"),
+             ("sel2 opens", falling_edges, "sel2"), ("sel1 closes", rising_edges, "sel1"),
+             ("sel1 opens", falling_edges, "sel1")]
+    for number, start in enumerate(starts):
+        stop = starts[number + 1] if number + 1 < len(starts) else time[-1]
+        events = []
+        for label, finder, line in kinds:
+            for when in finder(time, wave[line], half):
+                if start - 1e-6 <= when < stop:
+                    events.append((when, label))
+        events.sort()
+        listed = ", ".join(f"{label} +{(when - start) * 1e3:.3f}" for when, label in events)
+        print(f"bg_en pulse {number} at {start * 1e3:.3f} ms: {listed}")

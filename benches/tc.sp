@@ -1,0 +1,79 @@
+* tc: VOUT over 0 to 70 C after one trim at 27 C, core, hold and buffer held in the TM=01 state
+
+XBIAS vdd 0 h_en h_enb ib_bg ib_gd ib_buf lithe_bias
+XBG vdd 0 h_en h_enb ib_bg t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vbg vbgf lithe_bandgap
+XHOLD vbgf mid hold guard h_en h_enb h_en h_enb h_enb h_en 0 lithe_hold
+XGUARD vdd 0 h_en ib_gd hold guard lithe_guard
+XBUF vdd 0 h_en h_enb ib_buf hold vout lithe_buffer
+XMUX vdd 0 guard vbg h_enb h_en h_en h_enb atest lithe_mux
+Cload vout 0 200p
+Catest atest 0 11p
+
+* VDD-level static lines, as the level shifters hold them, and the trim code as a voltage
+Vdd vdd 0 {vdd}
+Ven en_s 0 {vdd}
+Venb enb_s 0 0
+Ren en_s h_en 1k
+Renb enb_s h_enb 1k
+Vcode code 0 16
+Bt0 t0_s 0 V = {vdd} * (floor(V(code) + 0.5) - 2 * floor(floor(V(code) + 0.5) / 2))
+Bt1 t1_s 0 V = {vdd} * (floor(floor(V(code) + 0.5) / 2) - 2 * floor(floor(V(code) + 0.5) / 4))
+Bt2 t2_s 0 V = {vdd} * (floor(floor(V(code) + 0.5) / 4) - 2 * floor(floor(V(code) + 0.5) / 8))
+Bt3 t3_s 0 V = {vdd} * (floor(floor(V(code) + 0.5) / 8) - 2 * floor(floor(V(code) + 0.5) / 16))
+Bt4 t4_s 0 V = {vdd} * floor(floor(V(code) + 0.5) / 16)
+Btb0 tb0_s 0 V = {vdd} - V(t0_s)
+Btb1 tb1_s 0 V = {vdd} - V(t1_s)
+Btb2 tb2_s 0 V = {vdd} - V(t2_s)
+Btb3 tb3_s 0 V = {vdd} - V(t3_s)
+Btb4 tb4_s 0 V = {vdd} - V(t4_s)
+Rt0 t0_s t0 1k
+Rt1 t1_s t1 1k
+Rt2 t2_s t2 1k
+Rt3 t3_s t3 1k
+Rt4 t4_s t4 1k
+Rtb0 tb0_s tb0 1k
+Rtb1 tb1_s tb1 1k
+Rtb2 tb2_s tb2 1k
+Rtb3 tb3_s tb3 1k
+Rtb4 tb4_s tb4 1k
+
+.control
+set num_threads=1
+
+* trim search at 27 C, every code in one sweep
+dc vcode 0 31 1 temp 27 27 1
+let error = abs(v(vout) - 1.2)
+let best = vecmin(error)
+let code = 0
+let chosen = -1
+while code < 32
+  if error[code] = best and chosen < 0
+    let chosen = code
+  end
+  let code = code + 1
+end
+let icore = -vecmin(i(vdd)) * 1e6
+let lowest = vecmin(v(vout))
+if chosen < 0 or lowest < 1.1 or icore < 3
+  echo "error: core or buffer not running (lowest vout $&lowest V, supply $&icore uA)"
+  quit 1
+end
+set chosen = "$&chosen"
+set icore = "$&icore"
+let vnominal = v(vout)[chosen]
+set vnominal = "$&vnominal"
+
+* the sweep at the chosen code
+alter vcode dc = $chosen
+dc temp 0 70 5
+let top = vecmax(v(vout))
+let bottom = vecmin(v(vout))
+let tc = (top - bottom) / ($vnominal * 70) * 1e6
+let spanmv = (top - bottom) * 1e3
+echo "trim_code = $chosen"
+echo "supply_ua = $icore"
+echo "vout_27_v = $vnominal"
+echo "span_mv = $&spanmv"
+echo "tc_ppm = $&tc"
+.endc
+.end

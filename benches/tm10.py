@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""tm10: HOLD across a TM=10 entry, with ATEST preset to 0 V through the pad and 10 pF."""
+import sys
+
+import lithe_sim
+import measure
+import stimulus
+
+ENABLE = 0.3e-3
+
+# TM=10 taken mid-hold, from TM=01, and at cycles 0, 1 and 2 of a running refresh. The
+# synchroniser takes a word at the fourth rising edge after it changes, and the first
+# refresh after START has its cycle 0 at 34.5 ms.
+CASES = {
+    "hold": (((0.0, 0), (50.0e-3, 2)), 61e-3),
+    "trim": (((0.0, 1), (10.0e-3, 2)), 21e-3),
+    "cycle0": (((0.0, 0), (31.0e-3, 2)), 44e-3),
+    "cycle1": (((0.0, 0), (32.0e-3, 2)), 44e-3),
+    "cycle2": (((0.0, 0), (33.0e-3, 2)), 44e-3),
+}
+
+
+def main():
+    corner = lithe_sim.Corner()
+    code = stimulus.trim_search(corner)
+    print(f"trim_code = {code}")
+    worst = 0.0
+    for case, (modes, stop) in CASES.items():
+        data = f"tm10_{case}.dat"
+        deck = corner.deck(f"TM=10 entry, {case}", stimulus.run_body(
+            corner, code, enable=ENABLE, stop=stop, data=data, modes=modes,
+            loads=stimulus.TESTER))
+        corner.run(f"tm10_{case}", deck)
+        wave = measure.read_wrdata(corner.folder / data, stimulus.SAVED)
+        half = corner.vdd / 2
+        print(f"case {case}, TM=10 set at {modes[-1][0] * 1e3:.1f} ms")
+        stimulus.print_events(wave, half, measure.rising_edges(wave["time"], wave["bgen"], half))
+        shift = measure.hold_shift(wave["time"], wave["hold"], wave["vbg"], wave["s2"],
+                                   half, modes[-1][0])
+        print(f"hold_shift_{case}_uv = {shift * 1e6:.2f}")
+        worst = max(worst, shift)
+    print(f"hold_shift_uv = {worst * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"error: {error}")

@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""whole: trim at 27 C in the TM=01 state, then 75 ms of the whole circuit from EN."""
+import sys
+
+import numpy as np
+
+import lithe_sim
+import measure
+import stimulus
+
+TARGET = 1.2
+REFRESH_WINDOW = 5e-3
+STOP = 75e-3
+ENABLE = 0.3e-3
+
+
+def main():
+    corner = lithe_sim.Corner()
+    code = stimulus.trim_search(corner)
+    print(f"trim_code = {code}")
+
+    deck = corner.deck("whole circuit from EN", stimulus.run_body(
+        corner, code, enable=ENABLE, stop=STOP, data="whole.dat"))
+    corner.run("whole", deck)
+    wave = measure.read_wrdata(corner.folder / "whole.dat", stimulus.SAVED)
+
+    time = wave["time"]
+    half = corner.vdd / 2
+    starts = measure.rising_edges(time, wave["bgen"], half)
+    stimulus.print_events(wave, half, starts)
+    if len(starts) < 3:
+        raise measure.MeasureError(f"expected START and two refreshes, saw {len(starts)} BG_EN pulses")
+    first, second = starts[1], starts[2]
+    start_end = measure.falling_edges(time, wave["s2"], half)[0]
+
+    current = measure.mean_between(time, -wave["ivdd"], first, second)
+    print(f"window_start_ms = {first * 1e3:.4f}")
+    print(f"cycle0_first_refresh_ms = {first * 1e3:.4f}")
+    print(f"window_stop_ms = {second * 1e3:.4f}")
+    print(f"iavg_ua = {current * 1e6:.4f}")
+    print(f"step_mv = {measure.refresh_step(time, wave['vout'], [first, second], REFRESH_WINDOW) * 1e3:.4f}")
+    print(f"vout_error_mv = {measure.output_error(time, wave['vout'], start_end, TARGET) * 1e3:.4f}")
+    print(f"vout_end_v = {wave['vout'][-1]:.6f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"error: {error}")

@@ -1,0 +1,36 @@
+* lithe_bias
+.subckt lithe_bias VDD VSS EN ENB IB_BG IB_GD IB_BUF
+* Junctions of every MOS: as = ad = W*0.34u, ps = pd = 2*(W+0.34u).
+
+* constant-gm core
+XMN1 NBIAS NBIAS VSS VSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit, weak inversion at 100 nA
+XMN2 PBIAS NBIAS SRC VSS sg13_hv_nmos w=64u l=4u ng=8 as=21.76p ad=21.76p ps=128.68u pd=128.68u $ eight units, ratio 1:8
+XMP3 NBIAS PBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long L for mirror accuracy
+XMP4 PBIAS PBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XMP3
+XR1 SRC VSS VSS rppd w=0.5u l=43u b=27 $ about 630 kOhm, n*Vt*ln(8) over 100 nA
+
+* outputs
+XMBG IB_BG NBIAS VSS VSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ copy of XMN1
+XMGD IB_GD NBIAS VSS VSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ copy of XMN1
+XMBUF IB_BUF NBIAS VSS VSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ copy of XMN1
+
+* power-down
+XMOFFP PBIAS EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, size not critical
+XMOFFN NBIAS ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, size not critical
+
+* start-up leg
+* KICK is charged to VDD while EN is low, and XCKICK lifts it when VDD ramps with EN
+* already high. It links the two diodes until the running core pulls it down, so the
+* leg draws no static current.
+XMPRE KICK EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharge switch
+XMKICK PBIAS KICK LINK VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ short kick, size not critical
+XMSTEN LINK EN NBIAS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens the leg while EN is low
+XMSENSE KICK NBIAS VSS VSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ copy of XMN1, discharges KICK
+XCKICK KICK VDD cap_cmim w=8u l=8u $ 96 fF, several times the KICK node
+
+* wire loads
+XCBG IB_BG VSS cparasitic c=20f
+XCGD IB_GD VSS cparasitic c=20f
+XCBUF IB_BUF VSS cparasitic c=20f
+XCN NBIAS VSS cparasitic c=5f
+.ends lithe_bias

@@ -1,0 +1,182 @@
+"""Known-answer tests of the bench measures."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+STEP = 1e-5
+
+
+def timeline(stop):
+    return np.arange(0.0, stop + STEP / 2, STEP)
+
+
+def held_output(time, refreshes, levels, start=1.2):
+    """VOUT that jumps to levels[k] at refreshes[k] + 2 ms and holds."""
+    vout = np.full_like(time, start)
+    for when, level in zip(refreshes, levels):
+        vout[time >= when + 2e-3] = level
+    return vout
+
+
+def test_edges_interpolate():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 0.0, 2.0, 2.0, 0.0])
+    assert measure.rising_edges(time, value, 1.0) == pytest.approx([1.5])
+    assert measure.falling_edges(time, value, 1.0) == pytest.approx([3.5])
+
+
+def test_mean_of_two_levels():
+    time = timeline(0.04)
+    current = np.where(time < 0.01, 10e-6, 2e-6)
+    assert measure.mean_between(time, current, 0.0, 0.04) == pytest.approx(4e-6, rel=1e-3)
+    # a window that starts late sees the low level only, not half of it
+    assert measure.mean_between(time, current, 0.02, 0.04) == pytest.approx(2e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("levels, expected", [((1.2010, 1.2030), 2.0e-3), ((1.2030, 1.2040), 3.0e-3)])
+def test_step_takes_the_larger_refresh_in_either_order(levels, expected):
+    time = timeline(0.075)
+    refreshes = [0.035, 0.068]
+    vout = held_output(time, refreshes, levels)
+    step = measure.refresh_step(time, vout, refreshes, 5e-3)
+    assert step == pytest.approx(expected, abs=1e-9)
+
+
+def test_step_sees_a_downward_step():
+    time = timeline(0.075)
+    vout = held_output(time, [0.035, 0.068], [1.1985, 1.1985])
+    assert measure.refresh_step(time, vout, [0.035, 0.068], 5e-3) == pytest.approx(1.5e-3, abs=1e-9)
+
+
+def test_step_window_past_the_run_fails():
+    time = timeline(0.070)
+    vout = held_output(time, [0.035, 0.068], [1.2, 1.2])
+    with pytest.raises(measure.MeasureError):
+        measure.refresh_step(time, vout, [0.035, 0.068], 5e-3)
+
+
+def test_error_takes_both_signs():
+    time = timeline(0.01)
+    vout = np.full_like(time, 1.2)
+    vout[(time > 0.004) & (time < 0.005)] = 1.1960
+    vout[(time > 0.006) & (time < 0.007)] = 1.2025
+    assert measure.output_error(time, vout, 0.001, 1.2) == pytest.approx(4.0e-3, abs=1e-9)
+    # before start the output is ignored
+    vout[time < 0.0005] = 0.0
+    assert measure.output_error(time, vout, 0.001, 1.2) == pytest.approx(4.0e-3, abs=1e-9)
+
+
+def start_up(time, enable, rise, first_hold, after_refresh, refresh):
+    """VOUT ramps from enable to first_hold, then the refresh moves it to after_refresh."""
+    vout = np.clip((time - enable) / rise, 0.0, 1.0) * first_hold
+    vout[time >= refresh + 2e-3] = after_refresh
+    return vout
+
+
+def test_settle_of_a_correct_first_hold_is_the_ramp():
+    time = timeline(0.045)
+    vout = start_up(time, 0.002, 0.003, 1.2, 1.2, 0.037)
+    settle = measure.settle_time(time, vout, 0.002, 0.037, 0.042, 1e-3)
+    assert settle == pytest.approx(0.003 * (1 - 1e-3 / 1.2), abs=2 * STEP)
+
+
+def test_settle_passes_a_first_hold_half_a_millivolt_off():
+    time = timeline(0.045)
+    vout = start_up(time, 0.002, 0.003, 1.2005, 1.2, 0.037)
+    assert measure.settle_time(time, vout, 0.002, 0.037, 0.042, 1e-3) < 0.005
+
+
+def test_settle_misses_a_first_hold_one_and_a_half_millivolt_off():
+    time = timeline(0.045)
+    vout = start_up(time, 0.002, 0.003, 1.1985, 1.2, 0.037)
+    assert measure.settle_time(time, vout, 0.002, 0.037, 0.042, 1e-3) > 0.030
+
+
+def test_settle_rejects_times_out_of_order():
+    time = timeline(0.045)
+    vout = np.full_like(time, 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, vout, 0.002, 0.042, 0.037, 1e-3)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.dat", ["vout"])
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "garbled.dat"
+    path.write_text("0 1.2\n1e-5 not-a-number\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["vout"])
+
+
+def test_waveform_with_a_missing_column_fails(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text("0 1.2\n1e-5 1.2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["vout", "ivdd"])
+
+
+def test_waveform_columns_are_named(tmp_path):
+    path = tmp_path / "good.dat"
+    path.write_text("0 1.2 -3e-6\n1e-5 1.21 -4e-6\n")
+    wave = measure.read_wrdata(path, ["vout", "ivdd"])
+    assert wave["ivdd"][1] == pytest.approx(-4e-6)
+    assert wave["vout"][0] == pytest.approx(1.2)
+
+
+def switch(time, closes, opens, high=3.0):
+    """A control line that is high from each close to its open."""
+    line = np.zeros_like(time)
+    for close, open_ in zip(closes, opens):
+        line[(time >= close) & (time < open_)] = high
+    return line
+
+
+def refresh_case(hold_error=0.0, hold_step=0.0):
+    """HOLD refreshed to VBG at 40.5 to 41.5 ms after a change at 32 ms; hold_error is left on
+    HOLD after the refresh, hold_step moves HOLD at 33 ms in the hold before it."""
+    time = timeline(0.044)
+    vbg = np.full_like(time, 1.2)
+    s2 = switch(time, [0.0365, 0.0405], [0.0375, 0.0415])
+    hold = np.full_like(time, 1.2)
+    hold[time >= 0.033] += hold_step
+    hold[time >= 0.0365] = 1.2
+    hold[time >= 0.0415] = 1.2 + hold_error
+    return time, hold, vbg, s2
+
+
+def test_hold_shift_of_a_clean_entry_is_zero():
+    time, hold, vbg, s2 = refresh_case()
+    assert measure.hold_shift(time, hold, vbg, s2, 1.5, 0.032) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("error", [2.5e-3, -2.5e-3])
+def test_hold_shift_sees_a_corrupted_refresh_of_either_sign(error):
+    time, hold, vbg, s2 = refresh_case(hold_error=error)
+    assert measure.hold_shift(time, hold, vbg, s2, 1.5, 0.032) == pytest.approx(2.5e-3, rel=1e-6)
+
+
+def test_hold_shift_sees_a_disturbed_hold_before_the_refresh():
+    time, hold, vbg, s2 = refresh_case(hold_step=-0.1)
+    assert measure.hold_shift(time, hold, vbg, s2, 1.5, 0.032) == pytest.approx(0.1, rel=1e-6)
+
+
+def test_hold_shift_takes_the_larger_of_hold_and_refresh_in_either_order():
+    time, hold, vbg, s2 = refresh_case(hold_error=3e-4, hold_step=2e-4)
+    assert measure.hold_shift(time, hold, vbg, s2, 1.5, 0.032) == pytest.approx(3e-4, rel=1e-6)
+    time, hold, vbg, s2 = refresh_case(hold_error=2e-4, hold_step=3e-4)
+    assert measure.hold_shift(time, hold, vbg, s2, 1.5, 0.032) == pytest.approx(3e-4, rel=1e-6)
+
+
+def test_hold_shift_without_a_refresh_fails():
+    time = timeline(0.044)
+    flat = np.full_like(time, 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.hold_shift(time, flat, flat, np.zeros_like(time), 1.5, 0.032)
