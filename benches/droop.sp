@@ -43,11 +43,13 @@ set num_threads=1
 save v(hold) v(vbgf) v(guard) v(vout) i(vdd)
 tran 10u 35.2m 0 20u
 meas tran vstart find v(vbgf) at=2.999m
+meas tran vcharged find v(hold) at=2.999m
 meas tran vend find v(hold) at=35m
 meas tran vguard find v(guard) at=35m
 meas tran idd avg i(vdd) from=20m to=35m
-if vstart < 1.1 or vend < 1.0
-  echo "error: the hold did not charge (vbgf $&vstart, hold $&vend)"
+* the hold must have charged before S2 opens; any later loss is droop and is judged
+if vstart < 1.1 or vcharged < 1.1
+  echo "error: the hold did not charge (vbgf $&vstart, hold $&vcharged before S2 opens)"
   quit 1
 end
 let droop = abs(vend - vstart) * 1e6

@@ -92,12 +92,22 @@ def settle_time(time, vout, enable, refresh, final_at, tolerance):
     return float(time[last] - enable)
 
 
-def hold_shift(time, hold, vbg, s2, threshold, change, settle=0.5e-3, lead=1e-6):
+def refresh_error(time, hold, vbg, s2, threshold, after, settle=0.5e-3, lead=1e-6):
+    """Signed error of the first refresh after time after: HOLD settle after S2 opens
+    against VBG just before. For a normal refresh this is its pedestal and sampling error."""
+    opens = [when for when in falling_edges(time, s2, threshold) if when > after]
+    if not opens:
+        raise MeasureError("S2 never opens after the given time")
+    return value_at(time, hold, opens[0] + settle) - value_at(time, vbg, opens[0] - lead)
+
+
+def hold_shift(time, hold, vbg, s2, threshold, change, baseline=0.0, settle=0.5e-3, lead=1e-6):
     """Largest move of HOLD caused by a mode change at time change.
 
     Three parts are judged: HOLD from the change until S2 next closes (a hold that is
-    disturbed), each refresh after the change as HOLD settle after S2 opens against VBG
-    just before (a refresh that is corrupted), and HOLD after the last opening to the end."""
+    disturbed), each refresh after the change as its refresh error (HOLD settle after S2
+    opens against VBG just before) less baseline, the error of a normal refresh at the same
+    corner (a refresh that is corrupted), and HOLD after the last opening to the end."""
     value_at(time, hold, change)
     closes = [when for when in rising_edges(time, s2, threshold) if when > change]
     opens = [when for when in falling_edges(time, s2, threshold) if when > change]
@@ -109,7 +119,8 @@ def hold_shift(time, hold, vbg, s2, threshold, change, settle=0.5e-3, lead=1e-6)
         window = (time >= change) & (time < stop)
         shifts.append(np.max(np.abs(hold[window] - value_at(time, hold, change))))
     for opened in opens:
-        shifts.append(abs(value_at(time, hold, opened + settle) - value_at(time, vbg, opened - lead)))
+        error = value_at(time, hold, opened + settle) - value_at(time, vbg, opened - lead)
+        shifts.append(abs(error - baseline))
     held = value_at(time, hold, opens[-1] + settle)
     window = time >= opens[-1] + settle
     shifts.append(np.max(np.abs(hold[window] - held)))

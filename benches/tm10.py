@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""tm10: HOLD across a TM=10 entry, with ATEST preset to 0 V through the pad and 10 pF."""
+"""tm10: HOLD across a TM=10 entry, with ATEST preset to 0 V through the pad and 10 pF.
+
+Each refresh leaves a pedestal and a sampling error on HOLD, the droop rows' business. A
+reference run with TM=00 gives that error for the first normal refresh at this corner, and
+the shift judged here is what a TM=10 entry adds to it."""
 import sys
 
 import lithe_sim
@@ -7,6 +11,10 @@ import measure
 import stimulus
 
 ENABLE = 0.3e-3
+
+# reference: TM=00 throughout, to 0.5 ms past the first normal refresh's S2 opening at 37.5 ms
+REFERENCE = (((0.0, 0),), 38.5e-3)
+FIRST_REFRESH = 34.0e-3
 
 # TM=10 taken mid-hold, from TM=01, and at cycles 0, 1 and 2 of a running refresh. The
 # synchroniser takes a word at the fourth rising edge after it changes, and the first
@@ -24,6 +32,17 @@ def main():
     corner = lithe_sim.Corner()
     code = stimulus.trim_search(corner)
     print(f"trim_code = {code}")
+    modes, stop = REFERENCE
+    deck = corner.deck("TM=00 reference", stimulus.run_body(
+        corner, code, enable=ENABLE, stop=stop, data="tm10_reference.dat", modes=modes,
+        loads=stimulus.TESTER))
+    corner.run("tm10_reference", deck)
+    wave = measure.read_wrdata(corner.folder / "tm10_reference.dat", stimulus.SAVED)
+    half = corner.vdd / 2
+    baseline = measure.refresh_error(wave["time"], wave["hold"], wave["vbg"], wave["s2"], half,
+                                     FIRST_REFRESH)
+    print(f"normal_refresh_error_uv = {baseline * 1e6:.2f}")
+
     worst = 0.0
     for case, (modes, stop) in CASES.items():
         data = f"tm10_{case}.dat"
@@ -36,7 +55,7 @@ def main():
         print(f"case {case}, TM=10 set at {modes[-1][0] * 1e3:.1f} ms")
         stimulus.print_events(wave, half, measure.rising_edges(wave["time"], wave["bgen"], half))
         shift = measure.hold_shift(wave["time"], wave["hold"], wave["vbg"], wave["s2"],
-                                   half, modes[-1][0])
+                                   half, modes[-1][0], baseline=baseline)
         print(f"hold_shift_{case}_uv = {shift * 1e6:.2f}")
         worst = max(worst, shift)
     print(f"hold_shift_uv = {worst * 1e6:.2f}")

@@ -109,3 +109,10 @@ TC testbench vectors.
    keeps them in the plot of the analysis that made them. The trim search is now one DC sweep
    of a code voltage that drives the trim lines, and the chosen code is carried to the
    temperature sweep in a control variable.
+
+Droop testbench sanity check.
+   The droop testbench stopped with an error when HOLD ended below 1.0 V, so a hold that
+   charged and then drooped by 0.4 V (the S2 pMOS gate on S2 in place of S2B, tt, 70 C) gave
+   no figure at all. The check now reads HOLD just before S2 opens, and any later loss is
+   printed as droop and judged: 418269 uV for that wiring, 39 uV for the design
+   (``signoff sim signoff/lithe.toml droop --corner tt``).

@@ -30,8 +30,8 @@ names the test or run that covers the finding and says whether it exists yet.
      - serious
      - TM=10 starts a refresh. SEL2 precharges ATEST from VBG at cycle 1, and GUARD takes over
        at cycle 2, break-before-make. ATEST is read with an input drawing under 5 nA.
-     - The tm10 bench with the hold_shift_uv row of at most 100 uV (not built yet, pending),
-       and guard_pm with the TM=10 load (the guardloop bench, exists).
+     - The tm10 bench and the project's tm10_hold_shift row of at most 100 uV (exist), and
+       guard_pm with the TM=10 load (the guardloop bench, exists).
    * - R3
      - A start-up bench that stopped before the first refresh took the first sample as the
        final value, so a first hold 1.5 mV off passed. The bias and core start-up were counted
@@ -102,5 +102,6 @@ names the test or run that covers the finding and says whether it exists yet.
      - serious
      - A refresh already running when TM=10 is taken finishes with SEL1 and SEL2 open, then a
        TM=10 refresh starts with its full precharge.
-     - The sequencer's Icarus test enters TM=10 in cycles 1 and 2 (exists). The tm10 bench
-       entry in cycles 1 and 2 is not built yet (pending).
+     - The sequencer's Icarus test enters TM=10 in cycles 1 and 2 (exists), and the tm10
+       bench takes TM=10 so that it lands in cycles 0, 1 and 2 of a running refresh, held to
+       100 uV by the tm10_hold_shift row (exists).

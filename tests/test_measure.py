@@ -139,15 +139,18 @@ def switch(time, closes, opens, high=3.0):
     return line
 
 
-def refresh_case(hold_error=0.0, hold_step=0.0):
-    """HOLD refreshed to VBG at 40.5 to 41.5 ms after a change at 32 ms; hold_error is left on
-    HOLD after the refresh, hold_step moves HOLD at 33 ms in the hold before it."""
+def refresh_case(hold_error=0.0, hold_step=0.0, first_error=0.0):
+    """HOLD refreshed to VBG at 36.5 to 37.5 ms and at 40.5 to 41.5 ms after a change at 32 ms;
+    first_error and hold_error are left on HOLD after the first and the second refresh,
+    hold_step moves HOLD at 33 ms in the hold before them."""
     time = timeline(0.044)
     vbg = np.full_like(time, 1.2)
     s2 = switch(time, [0.0365, 0.0405], [0.0375, 0.0415])
     hold = np.full_like(time, 1.2)
     hold[time >= 0.033] += hold_step
     hold[time >= 0.0365] = 1.2
+    hold[time >= 0.0375] = 1.2 + first_error
+    hold[time >= 0.0405] = 1.2
     hold[time >= 0.0415] = 1.2 + hold_error
     return time, hold, vbg, s2
 
@@ -180,3 +183,27 @@ def test_hold_shift_without_a_refresh_fails():
     flat = np.full_like(time, 1.2)
     with pytest.raises(measure.MeasureError):
         measure.hold_shift(time, flat, flat, np.zeros_like(time), 1.5, 0.032)
+
+
+def test_refresh_error_is_signed_hold_less_vbg():
+    time, hold, vbg, s2 = refresh_case(hold_error=-7e-5)
+    assert measure.refresh_error(time, hold, vbg, s2, 1.5, 0.039) == pytest.approx(-7e-5, rel=1e-6)
+    assert measure.refresh_error(time, hold, vbg, s2, 1.5, 0.030) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_refresh_error_without_a_refresh_fails():
+    time, hold, vbg, s2 = refresh_case()
+    with pytest.raises(measure.MeasureError):
+        measure.refresh_error(time, hold, vbg, s2, 1.5, 0.042)
+
+
+def test_hold_shift_takes_away_the_normal_refresh_error():
+    time, hold, vbg, s2 = refresh_case(hold_error=9e-5, first_error=9e-5)
+    assert measure.hold_shift(time, hold, vbg, s2, 1.5, 0.032, baseline=9e-5) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("error, baseline, shift", [(9e-5, -9e-5, 1.8e-4), (-9e-5, 9e-5, 1.8e-4),
+                                                    (3e-4, 1e-4, 2e-4), (1e-4, 3e-4, 2e-4)])
+def test_hold_shift_against_a_baseline_of_either_sign_and_order(error, baseline, shift):
+    time, hold, vbg, s2 = refresh_case(hold_error=error, first_error=baseline)
+    assert measure.hold_shift(time, hold, vbg, s2, 1.5, 0.032, baseline=baseline) == pytest.approx(shift, rel=1e-6)
