@@ -101,27 +101,34 @@ def refresh_error(time, hold, vbg, s2, threshold, after, settle=0.5e-3, lead=1e-
     return value_at(time, hold, opens[0] + settle) - value_at(time, vbg, opens[0] - lead)
 
 
-def hold_shift(time, hold, vbg, s2, threshold, change, baseline=0.0, settle=0.5e-3, lead=1e-6):
+def hold_shift(time, hold, vbg, s2, bgen, threshold, change, baseline=0.0, settle=0.5e-3,
+               lead=1e-6, quiet=5e-3):
     """Largest move of HOLD caused by a mode change at time change.
 
-    Three parts are judged: HOLD from the change until S2 next closes (a hold that is
-    disturbed), each refresh after the change as its refresh error (HOLD settle after S2
-    opens against VBG just before) less baseline, the error of a normal refresh at the same
-    corner (a refresh that is corrupted), and HOLD after the last opening to the end."""
+    Three parts are judged. A disturbed hold: HOLD from the change until the next refresh
+    starts (BG_EN rises), when S2 is open at the change. A corrupted refresh: each refresh
+    after the change, its error (HOLD settle after S2 opens against VBG just before) less
+    baseline, the error of a normal refresh at the same corner. A lasting shift afterwards:
+    HOLD at the end of the run against HOLD settle after the last S2 opening; the run must end
+    at least quiet after the last BG_EN falling edge. The transients that every refresh puts on
+    HOLD at its BG_EN edges belong to the refresh, not to the mode change, and are left out."""
     value_at(time, hold, change)
-    closes = [when for when in rising_edges(time, s2, threshold) if when > change]
     opens = [when for when in falling_edges(time, s2, threshold) if when > change]
     if not opens:
         raise MeasureError("S2 never opens after the mode change")
+    ends = falling_edges(time, bgen, threshold)
+    if len(ends) and time[-1] < ends[-1] + quiet:
+        raise MeasureError(f"the run ends {(time[-1] - ends[-1]) * 1e3:.3g} ms after BG_EN falls, "
+                           f"under {quiet * 1e3:.3g} ms")
     shifts = []
     if s2[np.searchsorted(time, change)] < threshold:
-        stop = closes[0] if closes else time[-1]
+        starts = [when for when in rising_edges(time, bgen, threshold) if when > change]
+        stop = starts[0] - lead if starts else time[-1]
         window = (time >= change) & (time < stop)
         shifts.append(np.max(np.abs(hold[window] - value_at(time, hold, change))))
     for opened in opens:
         error = value_at(time, hold, opened + settle) - value_at(time, vbg, opened - lead)
         shifts.append(abs(error - baseline))
     held = value_at(time, hold, opens[-1] + settle)
-    window = time >= opens[-1] + settle
-    shifts.append(np.max(np.abs(hold[window] - held)))
+    shifts.append(abs(hold[-1] - held))
     return float(max(shifts))

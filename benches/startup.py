@@ -15,14 +15,11 @@ AFTER_REFRESH = 5e-3
 
 def main():
     corner = lithe_sim.Corner()
-    code = stimulus.trim_search(corner)
-    print(f"trim_code = {code}")
+    code = stimulus.trimmed(corner)
     worst = 0.0
     for phase, enable in PHASES.items():
-        deck = corner.deck(f"start-up, EN {phase}", stimulus.run_body(
-            corner, code, enable=enable, stop=STOP, data=f"startup_{phase}.dat"))
-        corner.run(f"startup_{phase}", deck)
-        wave = measure.read_wrdata(corner.folder / f"startup_{phase}.dat", stimulus.SAVED)
+        wave = stimulus.simulate(corner, f"startup_{phase}", f"start-up, EN {phase}", code,
+                                 enable, STOP)
         starts = measure.rising_edges(wave["time"], wave["bgen"], corner.vdd / 2)
         if len(starts) < 2:
             raise measure.MeasureError(f"EN {phase}: no refresh after START")

@@ -2,7 +2,7 @@
 import re
 
 from lithe_sim import ROOT, control_ports
-from measure import MeasureError, falling_edges, rising_edges
+from measure import MeasureError, falling_edges, read_wrdata, rising_edges
 
 # Saved vectors of a whole-circuit run, in wrdata column order
 SAVED = ["vout", "ivdd", "bgen", "s1", "s2", "g", "sel1", "sel2", "hold", "vbgf", "vbg", "guard",
@@ -95,6 +95,21 @@ def run_body(corner, code, enable, stop, data, modes=((0.0, 0),), loads=LOADS):
     body += f"tran 10u {stop} 0 10u\n"
     body += f"set wr_singlescale\nwrdata {data} " + " ".join(VECTORS) + "\nquit\n.endc\n"
     return body
+
+
+def trimmed(corner):
+    """The trim search, with the code printed as a figure."""
+    code = trim_search(corner)
+    print(f"trim_code = {code}")
+    return code
+
+
+def simulate(corner, name, title, code, enable, stop, modes=((0.0, 0),), loads=LOADS):
+    """One run from EN (see run_body), saved as NAME.dat, read back as named vectors."""
+    data = f"{name}.dat"
+    corner.run(name, corner.deck(title, run_body(corner, code, enable=enable, stop=stop,
+                                                 data=data, modes=modes, loads=loads)))
+    return read_wrdata(corner.folder / data, SAVED)
 
 
 def print_events(wave, half, starts):

@@ -18,26 +18,23 @@ FIRST_REFRESH = 34.0e-3
 
 # TM=10 taken mid-hold, from TM=01, and at cycles 0, 1 and 2 of a running refresh. The
 # synchroniser takes a word at the fourth rising edge after it changes, and the first
-# refresh after START has its cycle 0 at 34.5 ms.
+# refresh after START has its cycle 0 at 34.5 ms. Each run ends 5.5 ms after BG_EN last falls,
+# so that the refresh's own transient on HOLD has died away before the end is judged.
 CASES = {
-    "hold": (((0.0, 0), (50.0e-3, 2)), 61e-3),
-    "trim": (((0.0, 1), (10.0e-3, 2)), 21e-3),
-    "cycle0": (((0.0, 0), (31.0e-3, 2)), 44e-3),
-    "cycle1": (((0.0, 0), (32.0e-3, 2)), 44e-3),
-    "cycle2": (((0.0, 0), (33.0e-3, 2)), 44e-3),
+    "hold": (((0.0, 0), (50.0e-3, 2)), 64e-3),
+    "trim": (((0.0, 1), (10.0e-3, 2)), 25e-3),
+    "cycle0": (((0.0, 0), (31.0e-3, 2)), 48e-3),
+    "cycle1": (((0.0, 0), (32.0e-3, 2)), 48e-3),
+    "cycle2": (((0.0, 0), (33.0e-3, 2)), 48e-3),
 }
 
 
 def main():
     corner = lithe_sim.Corner()
-    code = stimulus.trim_search(corner)
-    print(f"trim_code = {code}")
+    code = stimulus.trimmed(corner)
     modes, stop = REFERENCE
-    deck = corner.deck("TM=00 reference", stimulus.run_body(
-        corner, code, enable=ENABLE, stop=stop, data="tm10_reference.dat", modes=modes,
-        loads=stimulus.TESTER))
-    corner.run("tm10_reference", deck)
-    wave = measure.read_wrdata(corner.folder / "tm10_reference.dat", stimulus.SAVED)
+    wave = stimulus.simulate(corner, "tm10_reference", "TM=00 reference", code, ENABLE, stop,
+                             modes=modes, loads=stimulus.TESTER)
     half = corner.vdd / 2
     baseline = measure.refresh_error(wave["time"], wave["hold"], wave["vbg"], wave["s2"], half,
                                      FIRST_REFRESH)
@@ -45,17 +42,12 @@ def main():
 
     worst = 0.0
     for case, (modes, stop) in CASES.items():
-        data = f"tm10_{case}.dat"
-        deck = corner.deck(f"TM=10 entry, {case}", stimulus.run_body(
-            corner, code, enable=ENABLE, stop=stop, data=data, modes=modes,
-            loads=stimulus.TESTER))
-        corner.run(f"tm10_{case}", deck)
-        wave = measure.read_wrdata(corner.folder / data, stimulus.SAVED)
-        half = corner.vdd / 2
+        wave = stimulus.simulate(corner, f"tm10_{case}", f"TM=10 entry, {case}", code, ENABLE,
+                                 stop, modes=modes, loads=stimulus.TESTER)
         print(f"case {case}, TM=10 set at {modes[-1][0] * 1e3:.1f} ms")
         stimulus.print_events(wave, half, measure.rising_edges(wave["time"], wave["bgen"], half))
         shift = measure.hold_shift(wave["time"], wave["hold"], wave["vbg"], wave["s2"],
-                                   half, modes[-1][0], baseline=baseline)
+                                   wave["bgen"], half, modes[-1][0], baseline=baseline)
         print(f"hold_shift_{case}_uv = {shift * 1e6:.2f}")
         worst = max(worst, shift)
     print(f"hold_shift_uv = {worst * 1e6:.2f}")

@@ -16,13 +16,8 @@ ENABLE = 0.3e-3
 
 def main():
     corner = lithe_sim.Corner()
-    code = stimulus.trim_search(corner)
-    print(f"trim_code = {code}")
-
-    deck = corner.deck("whole circuit from EN", stimulus.run_body(
-        corner, code, enable=ENABLE, stop=STOP, data="whole.dat"))
-    corner.run("whole", deck)
-    wave = measure.read_wrdata(corner.folder / "whole.dat", stimulus.SAVED)
+    code = stimulus.trimmed(corner)
+    wave = stimulus.simulate(corner, "whole", "whole circuit from EN", code, ENABLE, STOP)
 
     time = wave["time"]
     half = corner.vdd / 2

@@ -116,3 +116,25 @@ Droop testbench sanity check.
    no figure at all. The check now reads HOLD just before S2 opens, and any later loss is
    printed as droop and judged: 418269 uV for that wiring, 39 uV for the design
    (``signoff sim signoff/lithe.toml droop --corner tt``).
+
+TM=10 shift counted the refresh's own transients.
+   The tm10 figure first took the largest move of HOLD from the mode change up to the next
+   S2 closing and after the last S2 opening, and compared each refresh with VBG alone. At
+   fast_hot its five cases read 95 to 106 uV against the 100 uV of the tm10_hold_shift row,
+   yet in the case that enters mid-hold the TM=10 refresh leaves HOLD only 7 uV from VBG
+   (``signoff sim signoff/lithe.toml tm10 --corner fast_hot``). Almost all of it was the
+   transient that every refresh puts on HOLD when BG_EN rises (+110 uV) and falls
+   (-95 uV), which dies away within about 5 ms and is there in a TM=00 run as well. It reaches
+   VOUT and is judged by the refresh_step row; it is not caused by the mode entry. The
+   figure now judges HOLD from the change to the next BG_EN rising edge, each refresh's error
+   less that of a normal refresh in a TM=00 reference run at the same corner, and HOLD at the
+   end of the run, 5.5 ms after BG_EN last falls, against HOLD after the last S2 opening.
+   The source of the BG_EN-edge transient has not been traced yet.
+
+Trim range under mismatch (open).
+   Ten fixed-seed mismatch samples of the tc bench at tt
+   (``signoff sim signoff/lithe.toml tc --corner tt --samples 10``) chose trim codes from 0
+   to 24, and two samples sat at code 0. One of them still reads 1.2127 V at 27 C, 12.7 mV
+   from 1.200 V, so the trim range of about +-38 mV does not cover the core's spread (about
+   9 codes, or 22 mV, sigma). Its TC is 34 ppm/C, inside the tc_mismatch row. The source of the
+   spread has not been analysed yet; the mismatch runs of the whole circuit come next.

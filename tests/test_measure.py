@@ -139,71 +139,91 @@ def switch(time, closes, opens, high=3.0):
     return line
 
 
-def refresh_case(hold_error=0.0, hold_step=0.0, first_error=0.0):
-    """HOLD refreshed to VBG at 36.5 to 37.5 ms and at 40.5 to 41.5 ms after a change at 32 ms;
-    first_error and hold_error are left on HOLD after the first and the second refresh,
-    hold_step moves HOLD at 33 ms in the hold before them."""
-    time = timeline(0.044)
+def refresh_case(hold_error=0.0, hold_step=0.0, first_error=0.0, spike=0.0, late_step=0.0,
+                 stop=0.048):
+    """A mode change at 32 ms, then two refreshes: BG_EN high 34.5 to 38.5 ms and 38.6 to
+    42.5 ms, S2 closed 36.5 to 37.5 ms and 40.5 to 41.5 ms. first_error and hold_error are left
+    on HOLD after the first and the second refresh; hold_step moves HOLD at 33 ms, in the hold
+    before them; spike is a transient on HOLD from 34.6 to 35.5 ms, after BG_EN rises;
+    late_step moves HOLD at 44 ms, after the last refresh."""
+    time = timeline(stop)
     vbg = np.full_like(time, 1.2)
     s2 = switch(time, [0.0365, 0.0405], [0.0375, 0.0415])
+    bgen = switch(time, [0.0345, 0.0386], [0.0385, 0.0425])
     hold = np.full_like(time, 1.2)
     hold[time >= 0.033] += hold_step
+    hold[(time >= 0.0346) & (time < 0.0355)] += spike
     hold[time >= 0.0365] = 1.2
     hold[time >= 0.0375] = 1.2 + first_error
     hold[time >= 0.0405] = 1.2
     hold[time >= 0.0415] = 1.2 + hold_error
-    return time, hold, vbg, s2
+    hold[time >= 0.044] += late_step
+    return time, hold, vbg, s2, bgen
+
+
+def shift(case, change=0.032, baseline=0.0):
+    time, hold, vbg, s2, bgen = case
+    return measure.hold_shift(time, hold, vbg, s2, bgen, 1.5, change, baseline=baseline)
 
 
 def test_hold_shift_of_a_clean_entry_is_zero():
-    time, hold, vbg, s2 = refresh_case()
-    assert measure.hold_shift(time, hold, vbg, s2, 1.5, 0.032) == pytest.approx(0.0, abs=1e-12)
+    assert shift(refresh_case()) == pytest.approx(0.0, abs=1e-12)
 
 
 @pytest.mark.parametrize("error", [2.5e-3, -2.5e-3])
 def test_hold_shift_sees_a_corrupted_refresh_of_either_sign(error):
-    time, hold, vbg, s2 = refresh_case(hold_error=error)
-    assert measure.hold_shift(time, hold, vbg, s2, 1.5, 0.032) == pytest.approx(2.5e-3, rel=1e-6)
+    assert shift(refresh_case(hold_error=error)) == pytest.approx(2.5e-3, rel=1e-6)
 
 
 def test_hold_shift_sees_a_disturbed_hold_before_the_refresh():
-    time, hold, vbg, s2 = refresh_case(hold_step=-0.1)
-    assert measure.hold_shift(time, hold, vbg, s2, 1.5, 0.032) == pytest.approx(0.1, rel=1e-6)
+    assert shift(refresh_case(hold_step=-0.1)) == pytest.approx(0.1, rel=1e-6)
 
 
 def test_hold_shift_takes_the_larger_of_hold_and_refresh_in_either_order():
-    time, hold, vbg, s2 = refresh_case(hold_error=3e-4, hold_step=2e-4)
-    assert measure.hold_shift(time, hold, vbg, s2, 1.5, 0.032) == pytest.approx(3e-4, rel=1e-6)
-    time, hold, vbg, s2 = refresh_case(hold_error=2e-4, hold_step=3e-4)
-    assert measure.hold_shift(time, hold, vbg, s2, 1.5, 0.032) == pytest.approx(3e-4, rel=1e-6)
+    assert shift(refresh_case(hold_error=3e-4, hold_step=2e-4)) == pytest.approx(3e-4, rel=1e-6)
+    assert shift(refresh_case(hold_error=2e-4, hold_step=3e-4)) == pytest.approx(3e-4, rel=1e-6)
+
+
+def test_hold_shift_leaves_out_the_refresh_transient():
+    assert shift(refresh_case(spike=1e-4)) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("step", [2e-4, -2e-4])
+def test_hold_shift_sees_a_lasting_shift_after_the_last_refresh(step):
+    assert shift(refresh_case(late_step=step)) == pytest.approx(2e-4, rel=1e-6)
+
+
+def test_hold_shift_of_a_run_that_ends_too_soon_fails():
+    with pytest.raises(measure.MeasureError):
+        shift(refresh_case(stop=0.046))
 
 
 def test_hold_shift_without_a_refresh_fails():
     time = timeline(0.044)
     flat = np.full_like(time, 1.2)
+    zero = np.zeros_like(time)
     with pytest.raises(measure.MeasureError):
-        measure.hold_shift(time, flat, flat, np.zeros_like(time), 1.5, 0.032)
+        measure.hold_shift(time, flat, flat, zero, zero, 1.5, 0.032)
 
 
 def test_refresh_error_is_signed_hold_less_vbg():
-    time, hold, vbg, s2 = refresh_case(hold_error=-7e-5)
+    time, hold, vbg, s2, _ = refresh_case(hold_error=-7e-5)
     assert measure.refresh_error(time, hold, vbg, s2, 1.5, 0.039) == pytest.approx(-7e-5, rel=1e-6)
     assert measure.refresh_error(time, hold, vbg, s2, 1.5, 0.030) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_refresh_error_without_a_refresh_fails():
-    time, hold, vbg, s2 = refresh_case()
+    time, hold, vbg, s2, _ = refresh_case()
     with pytest.raises(measure.MeasureError):
         measure.refresh_error(time, hold, vbg, s2, 1.5, 0.042)
 
 
 def test_hold_shift_takes_away_the_normal_refresh_error():
-    time, hold, vbg, s2 = refresh_case(hold_error=9e-5, first_error=9e-5)
-    assert measure.hold_shift(time, hold, vbg, s2, 1.5, 0.032, baseline=9e-5) == pytest.approx(0.0, abs=1e-12)
+    assert shift(refresh_case(hold_error=9e-5, first_error=9e-5), baseline=9e-5) == pytest.approx(0.0, abs=1e-12)
 
 
-@pytest.mark.parametrize("error, baseline, shift", [(9e-5, -9e-5, 1.8e-4), (-9e-5, 9e-5, 1.8e-4),
+@pytest.mark.parametrize("error, baseline, expected", [(9e-5, -9e-5, 1.8e-4), (-9e-5, 9e-5, 1.8e-4),
                                                     (3e-4, 1e-4, 2e-4), (1e-4, 3e-4, 2e-4)])
-def test_hold_shift_against_a_baseline_of_either_sign_and_order(error, baseline, shift):
-    time, hold, vbg, s2 = refresh_case(hold_error=error, first_error=baseline)
-    assert measure.hold_shift(time, hold, vbg, s2, 1.5, 0.032, baseline=baseline) == pytest.approx(shift, rel=1e-6)
+def test_hold_shift_against_a_baseline_of_either_sign_and_order(error, baseline, expected):
+    case = refresh_case(hold_error=error, first_error=baseline)
+    assert shift(case, baseline=baseline) == pytest.approx(expected, rel=1e-6)
