@@ -12,6 +12,8 @@ TARGET = 1.2
 REFRESH_WINDOW = 5e-3
 STOP = 75e-3
 ENABLE = 0.3e-3
+# S2 opens at cycle 3 and BG_EN falls at cycle 4: VOUT is read again 4 ms after cycle 0
+HELD_AFTER = 4e-3
 
 
 def main():
@@ -27,6 +29,11 @@ def main():
         raise measure.MeasureError(f"expected START and two refreshes, saw {len(starts)} BG_EN pulses")
     first, second = starts[1], starts[2]
     start_end = measure.falling_edges(time, wave["s2"], half)[0]
+    for number, start in enumerate((first, second), 1):
+        before = measure.value_at(time, wave["vout"], start)
+        after = measure.value_at(time, wave["vout"], start + HELD_AFTER)
+        print(f"refresh {number}: VOUT {before:.6f} V at cycle 0, {after:.6f} V at cycle 4 "
+              f"(held again, {(after - before) * 1e6:+.1f} uV)")
 
     current = measure.mean_between(time, -wave["ivdd"], first, second)
     print(f"window_start_ms = {first * 1e3:.4f}")

@@ -57,11 +57,13 @@ tc mismatch figure is the worst of ten fixed-seed samples at tt (`--samples 10`)
 | guard_pm (guardloop) | 55 deg | 90.2 deg | 90.2 deg | 90.1 deg |
 | bandgap_start (bgstart) | 1 ms | 0.122 ms | 0.158 ms | 0.087 ms |
 | bias_start (biasstart) | 1 ms | 0.002 ms | 0.002 ms | 0.002 ms |
-| tm10_hold_shift, the project's own row (tm10) | 100 uV | 19.3 uV | TM10_SC | 16.5 uV |
+| tm10_hold_shift, the project's own row (tm10) | 100 uV | 19.3 uV | 1.4 uV | 16.5 uV |
 
 The noise and model_droop rows (model), and the logic_bench, logic_reset, flow_slack and
 flow_route rows (sequencer bench and flow) have no bench yet and stand in signoff/pending.
-The figures of a CI run are in build/signoff/lithe/report.json and its spec/table.md.
+The figures of a CI run are in build/signoff/lithe/report.json and its spec/table.md. The
+whole bench's log lists each BG_EN pulse with its switch events in order, from cycle 0, and
+VOUT at cycle 0 and cycle 4 of each refresh.
 
 ## Tools the project needs
 
