@@ -38,7 +38,9 @@ opens at 3, S1 opens at 3 falling, G closes and BG_EN falls at 4.
 ## Results
 
 Every figure below is from the schematic (no block is drawn or extracted yet), run with
-`signoff sim signoff/lithe.toml BENCH --corner CORNER`; the bench and corner name the run. The
+`signoff sim signoff/lithe.toml BENCH --corner CORNER`; the bench and corner name the run. A
+whole `signoff run signoff/lithe.toml` from a clean clone (the CI job) gave the same figures
+for every row at its corners. The
 tc mismatch figure is the worst of ten fixed-seed samples at tt (`--samples 10`). tt is 3.0 V,
 27 C; slow_cold is ss, 2.7 V, 0 C; fast_hot is ff, 3.6 V, 70 C.
 
