@@ -92,13 +92,19 @@ def settle_time(time, vout, enable, refresh, final_at, tolerance):
     return float(time[last] - enable)
 
 
+def error_at_opening(time, hold, vbg, opened, settle=0.5e-3, lead=1e-6):
+    """Signed error of a refresh whose S2 opens at time opened: HOLD settle after the opening
+    against VBG lead before it."""
+    return value_at(time, hold, opened + settle) - value_at(time, vbg, opened - lead)
+
+
 def refresh_error(time, hold, vbg, s2, threshold, after, settle=0.5e-3, lead=1e-6):
-    """Signed error of the first refresh after time after: HOLD settle after S2 opens
-    against VBG just before. For a normal refresh this is its pedestal and sampling error."""
+    """Signed error of the first refresh after time after (see error_at_opening). For a normal
+    refresh this is its pedestal and sampling error."""
     opens = [when for when in falling_edges(time, s2, threshold) if when > after]
     if not opens:
         raise MeasureError("S2 never opens after the given time")
-    return value_at(time, hold, opens[0] + settle) - value_at(time, vbg, opens[0] - lead)
+    return error_at_opening(time, hold, vbg, opens[0], settle, lead)
 
 
 def hold_shift(time, hold, vbg, s2, bgen, threshold, change, baseline=0.0, settle=0.5e-3,
@@ -127,8 +133,7 @@ def hold_shift(time, hold, vbg, s2, bgen, threshold, change, baseline=0.0, settl
         window = (time >= change) & (time < stop)
         shifts.append(np.max(np.abs(hold[window] - value_at(time, hold, change))))
     for opened in opens:
-        error = value_at(time, hold, opened + settle) - value_at(time, vbg, opened - lead)
-        shifts.append(abs(error - baseline))
+        shifts.append(abs(error_at_opening(time, hold, vbg, opened, settle, lead) - baseline))
     held = value_at(time, hold, opens[-1] + settle)
     shifts.append(abs(hold[-1] - held))
     return float(max(shifts))

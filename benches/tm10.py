@@ -12,9 +12,8 @@ import stimulus
 
 ENABLE = 0.3e-3
 
-# reference: TM=00 throughout, to 0.5 ms past the first normal refresh's S2 opening at 37.5 ms
+# reference: TM=00 throughout, to 1 ms past the first normal refresh's S2 opening at 37.5 ms
 REFERENCE = (((0.0, 0),), 38.5e-3)
-FIRST_REFRESH = 34.0e-3
 
 # TM=10 taken mid-hold, from TM=01, and at cycles 0, 1 and 2 of a running refresh. The
 # synchroniser takes a word at the fourth rising edge after it changes, and the first
@@ -36,8 +35,12 @@ def main():
     wave = stimulus.simulate(corner, "tm10_reference", "TM=00 reference", code, ENABLE, stop,
                              modes=modes, loads=stimulus.TESTER)
     half = corner.vdd / 2
+    starts = measure.rising_edges(wave["time"], wave["bgen"], half)
+    if len(starts) < 2:
+        raise measure.MeasureError("the TM=00 reference run has no refresh after START")
+    # the first normal refresh begins at the second BG_EN rising edge, after START
     baseline = measure.refresh_error(wave["time"], wave["hold"], wave["vbg"], wave["s2"], half,
-                                     FIRST_REFRESH)
+                                     starts[1])
     print(f"normal_refresh_error_uv = {baseline * 1e6:.2f}")
 
     worst = 0.0
