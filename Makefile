@@ -1,10 +1,11 @@
 # LITHE build and checks
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl typ corners test signoff pending clean
+.PHONY: all deps rtl gds typ corners crossings test signoff pending clean
 
-all: rtl
+all: rtl gds
 
 rtl: build/rtl/lithe_seq.vvp
 
@@ -13,8 +14,14 @@ build/rtl/lithe_seq.vvp: rtl/lithe_seq_cosim.sv rtl/lithe_seq.sv
 	iverilog -g2012 -o $@ rtl/lithe_seq_cosim.sv rtl/lithe_seq.sv
 
 # whole circuit at typical: output error, refresh step, supply current
-typ: deps rtl
-	signoff sim signoff/lithe.toml whole --corner tt
+# signoff prints its figures at the end, so the bench's own log is followed meanwhile.
+typ: deps rtl gds
+	@rm -rf build/typ
+	@signoff sim signoff/lithe.toml whole --corner tt --out build/typ > build/typ.txt 2>&1 & \
+	sim=$$!; log=build/typ/spec/whole/tt/command.log; \
+	while [ ! -f $$log ] && kill -0 $$sim 2>/dev/null; do sleep 1; done; \
+	[ -f $$log ] && tail -n +1 --pid=$$sim -f $$log | grep -v '^bg_en pulse'; \
+	wait $$sim; status=$$?; echo; cat build/typ.txt; exit $$status
 
 # Python packages of the benches and tests
 deps: build/deps.stamp
@@ -24,20 +31,41 @@ build/deps.stamp: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-# every corner of the whole-circuit, start-up, tm10, droop and tc benches, with the tc
-# bench's ten fixed-seed mismatch samples; reports in build/corners
-corners: deps rtl
-	signoff sim signoff/lithe.toml whole startup tm10 droop tc -j 2 --out build/corners
+# every corner of the whole-circuit, start-up, tm10, droop and tc benches, with five
+# fixed-seed mismatch samples of the whole circuit at each corner and the tc bench's ten at
+# tt; the figures go into doc/corners.rst
+corners: deps rtl gds
+	-signoff sim sweeps/corners.toml whole startup tm10 droop tc -j 4 --out build/corners
+	$(PYTHON) sweeps/corners_doc.py corners
+
+# each block's shortest bench at the crossings of the specification's ranges, run once
+CROSSINGS := slow_cold,fast_hot_low,ss_bcs,ff_wcs,sf_wide,fs_wide
+crossings: deps rtl gds
+	-signoff sim sweeps/crossings.toml biasstart bgstart bgloop pm guardloop droop seqtest tc \
+		--corner $(CROSSINGS) -j 4 --out build/crossings
+	$(PYTHON) sweeps/corners_doc.py crossings
 
 test: deps rtl
 	sh tests/rtl/run.sh
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@cat signoff/pending
+
+# hold core, drawn from its script into build/layout; make layout extracts it and runs DRC,
+# LVS and the droop bench on the extracted netlist at every corner
+gds: build/layout/lithe_hold.gds
+
+build/layout/lithe_hold.gds: layout/lithe_hold.tcl layout/draw.sh
+	sh layout/draw.sh
+
+.PHONY: layout
+layout: gds
+	signoff extract signoff/lithe_hold.toml lithe_hold
+	signoff run signoff/lithe_hold.toml --out build/layout/signoff
 
 clean:
 	rm -rf build

@@ -18,7 +18,7 @@ Rlow lo 0 1k
 Vpv vdd vdd_pv 0
 XBIAS_pv vdd 0 hi lo ib_bg_pv ib_gd_pv ib_buf_pv lithe_bias
 XLBUF_pv ib_buf_pv ib_buf_pv vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBG_pv vdd_pv 0 hi lo ib_bg_pv lo lo lo lo hi hi hi hi hi lo vbg_pv vbgf_pv lithe_bandgap
+XBG_pv vdd_pv 0 hi lo ib_bg_pv lo lo lo lo lo hi hi hi hi hi hi lo vbg_pv vbgf_pv lithe_bandgap
 XHOLD_pv vbgf_pv mid_pv hold_pv guard_pv hi lo hi lo lo hi 0 lithe_hold
 XGUARD_pv vdd 0 hi ib_gd_pv hold_pv guard_pv lithe_guard
 XMUX_pv vdd 0 guard_pv vbg_pv lo hi hi lo atest_pv lithe_mux
@@ -31,7 +31,7 @@ IINJ_pv vbg_pv xbg_pv.top dc 0 ac 1
 Vpi vdd vdd_pi 0
 XBIAS_pi vdd 0 hi lo ib_bg_pi ib_gd_pi ib_buf_pi lithe_bias
 XLBUF_pi ib_buf_pi ib_buf_pi vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBG_pi vdd_pi 0 hi lo ib_bg_pi lo lo lo lo hi hi hi hi hi lo vbg_pi vbgf_pi lithe_bandgap
+XBG_pi vdd_pi 0 hi lo ib_bg_pi lo lo lo lo lo hi hi hi hi hi hi lo vbg_pi vbgf_pi lithe_bandgap
 XHOLD_pi vbgf_pi mid_pi hold_pi guard_pi hi lo hi lo lo hi 0 lithe_hold
 XGUARD_pi vdd 0 hi ib_gd_pi hold_pi guard_pi lithe_guard
 XMUX_pi vdd 0 guard_pi vbg_pi lo hi hi lo atest_pi lithe_mux
@@ -44,7 +44,7 @@ IINJ_pi 0 vbg_pi dc 0 ac 1
 Vnv vdd vdd_nv 0
 XBIAS_nv vdd 0 hi lo ib_bg_nv ib_gd_nv ib_buf_nv lithe_bias
 XLBUF_nv ib_buf_nv ib_buf_nv vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBG_nv vdd_nv 0 hi lo ib_bg_nv lo lo lo lo hi hi hi hi hi lo vbg_nv vbgf_nv lithe_bandgap
+XBG_nv vdd_nv 0 hi lo ib_bg_nv lo lo lo lo lo hi hi hi hi hi hi lo vbg_nv vbgf_nv lithe_bandgap
 XHOLD_nv vbgf_nv mid_nv hold_nv guard_nv hi lo hi lo lo hi 0 lithe_hold
 XGUARD_nv vdd 0 hi ib_gd_nv hold_nv guard_nv lithe_guard
 XMUX_nv vdd 0 guard_nv vbg_nv lo hi lo hi atest_nv lithe_mux
@@ -57,7 +57,7 @@ IINJ_nv vbg_nv xbg_nv.top dc 0 ac 1
 Vni vdd vdd_ni 0
 XBIAS_ni vdd 0 hi lo ib_bg_ni ib_gd_ni ib_buf_ni lithe_bias
 XLBUF_ni ib_buf_ni ib_buf_ni vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBG_ni vdd_ni 0 hi lo ib_bg_ni lo lo lo lo hi hi hi hi hi lo vbg_ni vbgf_ni lithe_bandgap
+XBG_ni vdd_ni 0 hi lo ib_bg_ni lo lo lo lo lo hi hi hi hi hi hi lo vbg_ni vbgf_ni lithe_bandgap
 XHOLD_ni vbgf_ni mid_ni hold_ni guard_ni hi lo hi lo lo hi 0 lithe_hold
 XGUARD_ni vdd 0 hi ib_gd_ni hold_ni guard_ni lithe_guard
 XMUX_ni vdd 0 guard_ni vbg_ni lo hi lo hi atest_ni lithe_mux
@@ -65,6 +65,13 @@ XCPAD_ni atest_ni 0 cparasitic c=1p
 CTESTER_ni atest_ni 0 10p
 RTESTER_ni atest_ni 0 1G
 IINJ_ni 0 vbg_ni dc 0 ac 1
+
+* At slow_cold, gmin stepping failed on the diodes' self-heating at zero current, and the
+* transient op that took over left the cores off. Every core starts near its running state.
+.nodeset v(vbg_pv)=1.2 v(xbg_pv.top)=0.8 v(xbg_pv.a)=0.67 v(xbg_pv.b)=0.67 v(xbg_pv.c)=0.62
+.nodeset v(vbg_pi)=1.2 v(xbg_pi.top)=0.8 v(xbg_pi.a)=0.67 v(xbg_pi.b)=0.67 v(xbg_pi.c)=0.62
+.nodeset v(vbg_nv)=1.2 v(xbg_nv.top)=0.8 v(xbg_nv.a)=0.67 v(xbg_nv.b)=0.67 v(xbg_nv.c)=0.62
+.nodeset v(vbg_ni)=1.2 v(xbg_ni.top)=0.8 v(xbg_ni.a)=0.67 v(xbg_ni.b)=0.67 v(xbg_ni.c)=0.62
 
 .save v(vbg_pv) v(vbg_pi) v(xbg_pi.top) v(vbg_nv) v(vbg_ni) v(xbg_ni.top)
 .save i(Vpv) i(Vpi) i(Vnv) i(Vni)

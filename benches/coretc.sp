@@ -1,30 +1,56 @@
-LITHE bandgap core, zero-TC point at code 16
+LITHE bandgap core, zero-TC point at code 32
 
 * Plain Kuijk core closed by an ideal loop. Ra of the cell carries the core
-* current, so the PTAT resistor here is the cell's R2 at code 16 (403.6u and
-* four switches, about 0.8 kOhm) plus 2*Ra/G (1039u), all at w = 1u.
+* current, so the PTAT resistor here is the cell's R2 at code 32 (542.1u at w = 1u and
+* five switches, about 0.4 kOhm) plus 2*Ra/G (1039u).
 * The ideal amplifier rests at 0.75 V with no input, so this loop has no
 * zero-current state and needs no start-up.
 Bloop top 0 V=0.75*(1+tanh(1e5*(v(pa)-v(pb))))
-XRP1 top pa 0 rppd w=1u l=1440u
-XRP2 top pb 0 rppd w=1u l=1440u
+XRP1 top pa 0 rppd w=1u l=1583u
+XRP2 top pb 0 rppd w=1u l=1583u
 XRP3 pb pc 0 rppd w=1u l=210u
 XQP1 pa pa 0 0 npn13G2 Nx=1
-XQP2 pc pc 0 0 npn13G2 Nx=1
-XQP3 pc pc 0 0 npn13G2 Nx=1
-XQP4 pc pc 0 0 npn13G2 Nx=1
+XQP2 pa pa 0 0 npn13G2 Nx=1
+XQP3 pa pa 0 0 npn13G2 Nx=1
+XQP4 pa pa 0 0 npn13G2 Nx=1
 XQP5 pc pc 0 0 npn13G2 Nx=1
 XQP6 pc pc 0 0 npn13G2 Nx=1
 XQP7 pc pc 0 0 npn13G2 Nx=1
 XQP8 pc pc 0 0 npn13G2 Nx=1
 XQP9 pc pc 0 0 npn13G2 Nx=1
+XQP10 pc pc 0 0 npn13G2 Nx=1
+XQP11 pc pc 0 0 npn13G2 Nx=1
+XQP12 pc pc 0 0 npn13G2 Nx=1
+XQP13 pc pc 0 0 npn13G2 Nx=1
+XQP14 pc pc 0 0 npn13G2 Nx=1
+XQP15 pc pc 0 0 npn13G2 Nx=1
+XQP16 pc pc 0 0 npn13G2 Nx=1
+XQP17 pc pc 0 0 npn13G2 Nx=1
+XQP18 pc pc 0 0 npn13G2 Nx=1
+XQP19 pc pc 0 0 npn13G2 Nx=1
+XQP20 pc pc 0 0 npn13G2 Nx=1
+XQP21 pc pc 0 0 npn13G2 Nx=1
+XQP22 pc pc 0 0 npn13G2 Nx=1
+XQP23 pc pc 0 0 npn13G2 Nx=1
+XQP24 pc pc 0 0 npn13G2 Nx=1
+XQP25 pc pc 0 0 npn13G2 Nx=1
+XQP26 pc pc 0 0 npn13G2 Nx=1
+XQP27 pc pc 0 0 npn13G2 Nx=1
+XQP28 pc pc 0 0 npn13G2 Nx=1
+XQP29 pc pc 0 0 npn13G2 Nx=1
+XQP30 pc pc 0 0 npn13G2 Nx=1
+XQP31 pc pc 0 0 npn13G2 Nx=1
+XQP32 pc pc 0 0 npn13G2 Nx=1
+XQP33 pc pc 0 0 npn13G2 Nx=1
+XQP34 pc pc 0 0 npn13G2 Nx=1
+XQP35 pc pc 0 0 npn13G2 Nx=1
+XQP36 pc pc 0 0 npn13G2 Nx=1
 
-
-* the cell at code 16 with its own amplifier and bias
+* the cell at code 32 with its own amplifier and bias
 Vdd vdd 0 {vdd}
 Vcell vdd vdd_cell 0
 XBIAS vdd 0 en enb ib_bg ib_gd ib_buf lithe_bias
-XBG vdd_cell 0 en enb ib_bg t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vbg vbgf lithe_bandgap
+XBG vdd_cell 0 en enb ib_bg t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vbg vbgf lithe_bandgap
 XLGD ib_gd ib_gd vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLBUF ib_buf ib_buf vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Chold vbgf 0 40p
@@ -40,12 +66,14 @@ Rt0 low t0 1k
 Rt1 low t1 1k
 Rt2 low t2 1k
 Rt3 low t3 1k
-Rt4 high t4 1k
+Rt4 low t4 1k
+Rt5 high t5 1k
 Rtb0 high tb0 1k
 Rtb1 high tb1 1k
 Rtb2 high tb2 1k
 Rtb3 high tb3 1k
-Rtb4 low tb4 1k
+Rtb4 high tb4 1k
+Rtb5 low tb5 1k
 
 .save v(top) v(vbg) i(Vcell) i(Bloop)
 
@@ -71,7 +99,7 @@ let slopecell27 = slopecell[54] * 1e6
 echo "slope_27_uv_c = $&slope27"
 echo "vbg_slope_27_uv_c = $&slopecell27"
 
-* box TC of VBG at code 16, before trim
+* box TC of VBG at code 32, before trim
 let highest = vecmax(v(vbg))
 let lowest = vecmin(v(vbg))
 let vbg27 = v(vbg)[54]

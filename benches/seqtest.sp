@@ -1,6 +1,6 @@
 LITHE sequencer through the level shifters
 
-.include $ROOT/benches/seq_driver.sp
+.include $ROOT/benches/lithe/seq_driver.sp
 .model lithe_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lithe_seq.vvp"]
 
 * Supplies
@@ -18,11 +18,12 @@ RTRIM0 TRIM0 0 1k
 RTRIM1 TRIM1 0 1k
 RTRIM2 TRIM2 0 1k
 RTRIM3 TRIM3 0 1k
-RTRIM4 TRIM4 VDDL 1k
+RTRIM4 TRIM4 0 1k
+RTRIM5 TRIM5 VDDL 1k
 
-XSEQ VDDL 0 CLK EN TM0 TM1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+XSEQ VDDL 0 CLK EN TM0 TM1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + BGEN BGENB S1 S1B S2 S2B G GB SEL1 SEL1B SEL2 SEL2B ENL ENLB
-+ T0 TB0 T1 TB1 T2 TB2 T3 TB3 T4 TB4 lithe_seq_drv
++ T0 TB0 T1 TB1 T2 TB2 T3 TB3 T4 TB4 T5 TB5 lithe_seq_drv
 
 * Level shifters, each output loaded with about one switch and its wire
 XLS1 VDD 0 BGEN BGENB BGEN_H BGENB_H lithe_ls
@@ -37,6 +38,7 @@ XLS9 VDD 0 T1 TB1 T1_H TB1_H lithe_ls
 XLS10 VDD 0 T2 TB2 T2_H TB2_H lithe_ls
 XLS11 VDD 0 T3 TB3 T3_H TB3_H lithe_ls
 XLS12 VDD 0 T4 TB4 T4_H TB4_H lithe_ls
+XLS13 VDD 0 T5 TB5 T5_H TB5_H lithe_ls
 
 CL1 BGEN_H 0 100f
 CL2 BGENB_H 0 100f
@@ -65,7 +67,7 @@ CL24 TB4_H 0 100f
 
 .control
 set num_threads=1
-save vdd en bgen_h s1_h s2_h g_h t4_h t3_h
+save vdd en bgen_h s1_h s2_h g_h t5_h t4_h
 tran 20u 70m
 
 * Levels
@@ -82,12 +84,12 @@ meas tran t_en when v(en)=$&mid_logic rise=1
 meas tran t_s2 when v(s2_h)=$&mid fall=1 td=0.4m
 meas tran t_bgen1 when v(bgen_h)=$&mid rise=1 td=1m
 meas tran t_bgen2 when v(bgen_h)=$&mid rise=2 td=1m
-meas tran trim_code find v(t4_h) at=10m
+meas tran trim_code find v(t5_h) at=10m
 if t_en < 0 or t_s2 < 0 or t_bgen1 < 0 or t_bgen2 < 0 or trim_code < 0
   echo "error: a measure failed"
   quit 1
 end
-if trim_code < mid or v(t3_h)[length(t3_h) - 1] > mid
+if trim_code < mid or v(t4_h)[length(t4_h) - 1] > mid
   echo "error: TRIM lines do not pass through"
   quit 1
 end

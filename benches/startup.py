@@ -2,9 +2,7 @@
 """startup: VOUT from EN at two phases of EN against CLK, judged after the first refresh."""
 import sys
 
-import lithe_sim
-import measure
-import stimulus
+from lithe import measure, sim, stimulus
 
 # EN rises 0.3 ms after a CLK rising edge, or 20 us before one
 PHASES = {"late": 1.8e-3, "early": 2.48e-3}
@@ -14,7 +12,7 @@ AFTER_REFRESH = 5e-3
 
 
 def main():
-    corner = lithe_sim.Corner()
+    corner = sim.Corner()
     code = stimulus.trimmed(corner)
     worst = 0.0
     for phase, enable in PHASES.items():

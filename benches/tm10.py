@@ -5,10 +5,9 @@ Each refresh leaves a pedestal and a sampling error on HOLD, the droop rows' bus
 reference run with TM=00 gives that error for the first normal refresh at this corner, and
 the shift judged here is what a TM=10 entry adds to it."""
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
-import lithe_sim
-import measure
-import stimulus
+from lithe import measure, sim, stimulus
 
 ENABLE = 0.3e-3
 
@@ -16,24 +15,39 @@ ENABLE = 0.3e-3
 REFERENCE = (((0.0, 0),), 38.5e-3)
 
 # TM=10 taken mid-hold, from TM=01, and at cycles 0, 1 and 2 of a running refresh. The
-# synchroniser takes a word at the fourth rising edge after it changes, and the first
-# refresh after START has its cycle 0 at 34.5 ms. Each run ends 5.5 ms after BG_EN last falls,
-# so that the refresh's own transient on HOLD has died away before the end is judged.
+# synchroniser takes a word at the fourth rising edge after it changes, START's S2 opens at
+# 4.5 ms and the first refresh after START has its cycle 0 at 34.5 ms. Each run ends 5.5 ms
+# after BG_EN last falls, so that the refresh's own transient on HOLD has died away before the
+# end is judged.
 CASES = {
-    "hold": (((0.0, 0), (50.0e-3, 2)), 64e-3),
+    "hold": (((0.0, 0), (15.0e-3, 2)), 30e-3),
     "trim": (((0.0, 1), (10.0e-3, 2)), 25e-3),
     "cycle0": (((0.0, 0), (31.0e-3, 2)), 48e-3),
     "cycle1": (((0.0, 0), (32.0e-3, 2)), 48e-3),
     "cycle2": (((0.0, 0), (33.0e-3, 2)), 48e-3),
 }
+# runs at once, each on one thread
+WORKERS = 3
 
 
 def main():
-    corner = lithe_sim.Corner()
+    corner = sim.Corner()
     code = stimulus.trimmed(corner)
-    modes, stop = REFERENCE
-    wave = stimulus.simulate(corner, "tm10_reference", "TM=00 reference", code, ENABLE, stop,
-                             modes=modes, loads=stimulus.TESTER)
+
+    runs = {"reference": REFERENCE, **CASES}
+
+    def run(case):
+        modes, stop = runs[case]
+        title = "TM=00 reference" if case == "reference" else f"TM=10 entry, {case}"
+        return stimulus.simulate(corner, f"tm10_{case}", title, code, ENABLE, stop, modes=modes,
+                                 loads=stimulus.TESTER)
+
+    # longest first
+    order = sorted(runs, key=lambda case: -runs[case][1])
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        waves = dict(zip(order, pool.map(run, order)))
+
+    wave = waves["reference"]
     half = corner.vdd / 2
     starts = measure.rising_edges(wave["time"], wave["bgen"], half)
     if len(starts) < 2:
@@ -45,8 +59,7 @@ def main():
 
     worst = 0.0
     for case, (modes, stop) in CASES.items():
-        wave = stimulus.simulate(corner, f"tm10_{case}", f"TM=10 entry, {case}", code, ENABLE,
-                                 stop, modes=modes, loads=stimulus.TESTER)
+        wave = waves[case]
         print(f"case {case}, TM=10 set at {modes[-1][0] * 1e3:.1f} ms")
         stimulus.print_events(wave, half, measure.rising_edges(wave["time"], wave["bgen"], half))
         shift = measure.hold_shift(wave["time"], wave["hold"], wave["vbg"], wave["s2"],

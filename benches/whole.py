@@ -2,11 +2,7 @@
 """whole: trim at 27 C in the TM=01 state, then 75 ms of the whole circuit from EN."""
 import sys
 
-import numpy as np
-
-import lithe_sim
-import measure
-import stimulus
+from lithe import measure, sim, stimulus
 
 TARGET = 1.2
 REFRESH_WINDOW = 5e-3
@@ -17,7 +13,7 @@ HELD_AFTER = 4e-3
 
 
 def main():
-    corner = lithe_sim.Corner()
+    corner = sim.Corner()
     code = stimulus.trimmed(corner)
     wave = stimulus.simulate(corner, "whole", "whole circuit from EN", code, ENABLE, STOP)
 
@@ -32,8 +28,9 @@ def main():
     for number, start in enumerate((first, second), 1):
         before = measure.value_at(time, wave["vout"], start)
         after = measure.value_at(time, wave["vout"], start + HELD_AFTER)
+        step = measure.refresh_step(time, wave["vout"], [start], REFRESH_WINDOW)
         print(f"refresh {number}: VOUT {before:.6f} V at cycle 0, {after:.6f} V at cycle 4 "
-              f"(held again, {(after - before) * 1e6:+.1f} uV)")
+              f"(held again, {(after - before) * 1e6:+.1f} uV), step {step * 1e3:.4f} mV")
 
     current = measure.mean_between(time, -wave["ivdd"], first, second)
     print(f"window_start_ms = {first * 1e3:.4f}")

@@ -17,6 +17,12 @@ At fast_hot the cell's zero-TC point moves to 6.2 C (1.1968 V). At slow_cold the
 no zero-TC point between 0 and 70 C (slope 22 uV/C at 27 C), and the coretc run stops there on
 purpose. The one trim at 27 C takes out most of that slope, as the tc runs show.
 
+With the 4:32 diode array and the six-bit trim (below) the same run at code 32 puts the
+cell's zero-TC point at 28.8 C and 1.2000 V (slope +0.88 uV/C at 27 C), and the plain core's at
+38.8 C and 1.0436 V, a gain of 1.1499. The plain core's point sits 10 C above the cell's
+because about 5 um of PTAT resistor differs between them. At fast_hot the cell's point is at
+1.75 C, and at slow_cold there is still none between 0 and 70 C.
+
 Bandgap
 -------
 
@@ -75,7 +81,7 @@ Sequencer and level shifter
 
 Vector bit order in d_cosim.
    d_cosim puts the first node of its list on the most significant bit of a Verilog vector.
-   The wrapper declares its vectors ``[0:8]`` and ``[0:23]``, so bit i is the i-th node.
+   The wrapper declares its vectors ``[0:9]`` and ``[0:25]``, so bit i is the i-th node.
 
 Clock through an unknown level.
    An adc_bridge with separate low and high thresholds can pass an unknown level on a CLK edge,
@@ -131,10 +137,186 @@ TM=10 shift counted the refresh's own transients.
    end of the run, 5.5 ms after BG_EN last falls, against HOLD after the last S2 opening.
    The source of the BG_EN-edge transient has not been traced yet.
 
-Trim range under mismatch (open).
+Trim range under mismatch.
    Ten fixed-seed mismatch samples of the tc bench at tt
    (``signoff sim signoff/lithe.toml tc --corner tt --samples 10``) chose trim codes from 0
    to 24, and two samples sat at code 0. One of them still reads 1.2127 V at 27 C, 12.7 mV
    from 1.200 V, so the trim range of about +-38 mV does not cover the core's spread (about
    9 codes, or 22 mV, sigma). Its TC is 34 ppm/C, inside the tc_mismatch row. The source of the
    spread has not been analysed yet; the mismatch runs of the whole circuit come next.
+
+After the first circuit
+-----------------------
+
+Droop was integration error (R12).
+   The first droop testbench ran a 32 ms transient of HOLD floating at 1.2 V, and its figure
+   followed the integrator (39, 70 and 3 uV with gear at 20, 10 and 5 us, 132, 77 and 92 uV
+   with trap at tt, 70 C), whatever reltol. The node sits 1.2 V from the solver's ground, and
+   each cap_cmim has a 55 mOhm series resistor to an inner node, so the resolution of those
+   node voltages leaves charge errors of that size. An operating point of the hold state shows
+   the same thing: the current into a source on HOLD read -71, +87 and -41 fA for HOLD at
+   1.2000, 1.1987 and 1.2100 V at fast_hot, with reltol 1e-8 and abstol 1e-18 changing
+   nothing, while the S2 devices themselves carried about 1 fA. The droop testbench now puts
+   its ground at the held level (VSS at -1.2 V, the core's source at 0 V), so HOLD floats near
+   0 V. It runs each hold three times (gear at 20 and 10 us, trap at 20 us) and prints how far
+   the figure moves. At 70 C, on the schematic without wire loads (the extracted figures are
+   in doc/corners.rst), ``signoff sim signoff/lithe.toml droop`` gave:
+
+   ========== ========= ========== ============ ==========
+   Corner     droop     pedestal   half step    trap
+   ========== ========= ========== ============ ==========
+   tt         1.34 uV   -0.40 uV   0.008 uV     0.089 uV
+   slow_cold  1.33 uV   +2.25 uV   0.0001 uV    0.145 uV
+   fast_hot   9.53 uV   -8.45 uV   0.0001 uV    0.132 uV
+   ========== ========= ========== ============ ==========
+
+   The droop is now the pedestal with about 1 fA of junction leakage, as the plan expected
+   from the kit's models. The 94 fA found earlier at fast_hot with VBGF at 0 V was the same
+   resolution error, not a device.
+
+Whole bench drift.
+   The whole-circuit benches still run with their ground at VSS, and HOLD falls about 100 uV
+   over each hold there for the same numerical reason. We tried the held-level ground there
+   too, but the operating point at EN low then fails: gmin stepping pulls every node towards a
+   node 0 that sits 1.2 V above VSS, and the npn13G2 self-heating model returns NaN. rshunt of
+   1e12 or 1e13 Ohm let it converge and 1e14 did not, which is too narrow to trust. The drift
+   therefore stays in the whole, startup and tm10 figures, where it can only enlarge them: it
+   is about 0.1 mV of the tt refresh step and about 19 uV of each tm10 case at tt, which
+   judges HOLD 5 ms after the last refresh.
+
+Refresh kick from the core's bias (R14).
+   At every BG_EN edge GUARD moved by 14 mV and VOUT by +0.43 and -0.46 mV. While the core was
+   off, its bias input IB sat at 0 V and the lithe_bias output transistor was in triode. When
+   BG_EN rose, IB jumped by about 2.2 V and kicked NBIAS through the drain-gate capacitance,
+   and lithe_guard and lithe_buffer share NBIAS. The core now steers IB into a dummy diode
+   while it is off, so IB stays near VDD - 0.8 V. At tt the kick at VOUT fell to +58 and
+   -72 uV within 15 us, the refresh step from 0.61 to 0.13 mV (about 0.1 mV of it the drift
+   above) and the supply current rose from 2.93 to 3.02 uA
+   (``signoff sim signoff/lithe.toml whole --corner tt``).
+
+Trim search lines split by ngspice's notes.
+   ngspice writes its notes (gmin stepping) to stderr and the trim search's echo lines to
+   stdout. With both in one file, a note landed inside a line and the search saw 31 of 32
+   codes. The command benches now keep stderr in a file of its own and check both for errors.
+
+Diode mismatch against the trim range (R11).
+   Ten mismatch samples of the first core chose codes from 0 to 24 and one ended 12.7 mV from
+   1.200 V. Each npn13G2 instance draws its own emitter area with 10 % sigma, and an error d
+   in dVBE reaches VBG as d [(1 + R2/R1)(1 + Ra/Rb) + 2 Ra/R1], 8.9 d in the first core. The
+   last term, Ra carrying the PTAT current of both branches, was missing from the first hand
+   estimate, and so was the Q2 group. Q1 is now four unit instances and Q2 thirty-two, and the
+   trim has six bits (doc/plan_change.rst). With R2 longer for the lower VBE of the 4:32 array
+   the factor is 9.8, which predicts 13.5 mV sigma at VBG from the diodes. Rerunning 30 tt
+   samples with only the npn13G2 mismatched gave 12.8 mV (MOS alone 2.0 mV, rppd alone
+   0.85 mV). Thirty samples of the tc bench at each corner
+   (``signoff sim signoff/lithe.toml tc --corner C --samples 30``):
+
+   ========== ======= ========== ================ ======== ========= ==================
+   Corner     code    VOUT at    sigma at code    codes    worst TC  spare over 4 sigma
+              (nom.)  code 32    32               chosen             (above, below)
+   ========== ======= ========== ================ ======== ========= ==================
+   tt         32      1.2001 V   16.0 mV          15-43    12.4      10.5, 12.9 mV
+   slow_cold  29      1.2065 V   16.0 mV          13-40    11.9      16.7, 6.6 mV
+   fast_hot   34      1.1962 V   16.0 mV          17-45    11.0      6.6, 16.9 mV
+   ========== ======= ========== ================ ======== ========= ==================
+
+   The 16 mV is a high draw of the same spread, since each family's numbers come from one
+   seeded stream in netlist order. Codes 0 and 63 span 1.1231 to 1.2745 V at tt. A part far
+   from the middle also has a smaller LSB, so taken sample by sample the reach above code 32
+   at fast_hot is 1.6 mV short of 4 sigma of VOUT at code 63 (18.1 mV), while tt keeps
+   2.2 mV and slow_cold 8.5 mV. Lengthening the fixed part of R2 to 314.7 um would leave
+   5.7 mV on each side at every corner, but then code 32 reads 1.208 V at tt and the core has
+   no zero-TC point between 0 and 70 C at code 32, so we kept the core centred at 1.200 V. The
+   worst trim error over the 90 samples is 1.24 mV.
+
+Trim carries under mismatch.
+   With 1 um wide segments, single carries of mismatch samples stepped by up to 3.66 mV at
+   tt, because a mismatch between the A and B halves of a segment changes R2B/R2A and so the
+   PTAT current. The segments are 2 um wide now and each is lengthened by its switch's
+   on-resistance less the contacts (about 80 against 35 Ohm). The nominal steps are 2.38 to
+   2.45 mV at every corner with a mean LSB of 2.40 mV, and the largest step in any of the 90
+   samples is 3.0 mV.
+
+Trim switch drift (R6).
+   Forced to code 0 or 63 a part shows 213 to 247 ppm/C, since the trim adds up to 80 mV of
+   intended PTAT, so a TC spread across codes says nothing about the switches. Instead codes 0,
+   32 and 63 were run as drawn and with every closed switch replaced by a short, at slow_cold
+   and fast_hot (scratch decks). With 16 um switches code 0 moved the TC band by 0.41 mV at
+   slow_cold, over the 0.4 mV budget. With 24 um switches the differences are -0.27, +0.22 and
+   0.00 mV at slow_cold and -0.21, -0.18 and 0.00 mV at fast_hot.
+
+Noise estimate (R13).
+   At code 32 with the 4:32 array and Rs of 6 MOhm, .noise of the core onto Ch, folded about
+   the 30.3 Hz refresh rate with the hold's sinc squared (``corenoise``), and the buffer's own
+   noise at VOUT gave:
+
+   ========== =============== ========== ==========
+   Corner     core and Ch     buffer     estimate
+   ========== =============== ========== ==========
+   tt         26.0 uV         7.0 uV     26.9 uV
+   slow_cold  24.5 uV         6.8 uV     25.4 uV
+   fast_hot   28.4 uV         7.4 uV     29.3 uV
+   ========== =============== ========== ==========
+
+   The input pair XM1 and XM2 carries 55 % of the in-band power at fast_hot (72 % of the
+   flicker), then the mirror XM3 and XM4 17 %, Rs 9 % (its kT/C part) and R1 7 %. With the
+   240 um pair the core and Ch gave 29.8 uV at fast_hot, with 300 um 28.4 uV at 62.3 degrees
+   of bandgap margin, and 330 um 27.7 uV but only 60.5 degrees, so the pair is 300 um by
+   15 um. Every rppd shows thermal and flicker noise, and the solver is SPARSE, not KLU. The
+   per-device totals in ngspice's second noise plot are mislabelled for OSDI devices (repeated
+   names, sums that do not add up), so the split is taken from the per-device spectra of the
+   first plot, which add up exactly.
+
+bgloop operating point at slow_cold.
+   With the larger diode array, gmin stepping hit the npn13G2 self-heating NaN at zero current
+   at slow_cold, and the transient operating point that took over left every copy of the core
+   off (VBG 0.36 V, 1.5 uA). Nodesets near the running point on VBG, top, a, b and c fixed it.
+
+Core bias through the cascode.
+   The cascode on the core's bias output puts XMBG at 0.15 to 0.19 V of drain voltage against
+   the diode's 0.53 V, so IB_BG fell from 101.5 to 94.8 nA at tt and the core's current with
+   it by 6.6 %. The figures above include that.
+
+G and GB swapped (R4).
+   Run once on a scratch copy with XMGN's gate on GB and XMGP's on G, at 70 C on the droop
+   bench: G is then closed in START while S1 and S2 are, so VBGF, MID and HOLD follow GUARD,
+   whose follower loop settles 4.0 to 6.4 mV away from the core's level, and the bench stops
+   with "the hold did not charge" at every corner. The fault is caught before the hold, not by
+   the droop itself, and the drawn hold core keeps its planted fault on S2's pMOS gate.
+
+Hold core layout
+----------------
+
+Narrow-device contacts.
+   The kit's MOS generator places poly contacts 0.22 um from the gate, the low-voltage figure,
+   which breaks M1.b at these widths. Every poly contact sits 0.55 um off the channel axis,
+   and the isolated metal1 and metal2 pads are grown to their minimum areas.
+
+Implant with one poly contact.
+   With one poly contact left off, the generator's implant falls short of the HV rules (pSD.i,
+   pSD.j), so both contacts are kept.
+
+Shared guard-ring sides.
+   Rings of different heights offset the contacts of a shared side (Cnt.b). With one contact
+   offset for every switch the rings have the same height and their contacts coincide.
+
+Array edge.
+   The array's tabs stand out past its plates, which broke M5.f and TM1.b. The VSS ring meets
+   the plate edges and the HOLD bar keeps 1.64 um clear of the top-plate pads.
+
+MIM size clamp.
+   Magic's cap_cmim dialog clamps the width to 30 um. Building the array with
+   gencell_makecell skips that step, and the deck allows up to 5625 um2 a unit (MIM.g), so the
+   40.8 um units stay.
+
+Estimated wire loads in LVS.
+   LVS refused the schematic while it held the cparasitic wire loads ("ideal elements"). They
+   are gone from spice/lithe_hold.sp, since the extraction now gives the real ones: 127 fF on
+   HOLD, nearly all to the VSS ring, 0.63 fF to GUARD and 19 aF each to S2 and S2B, and
+   4.4 fF on MID.
+
+Planted S2 fault on a drawn core.
+   With lithe_hold's layout in signoff/lithe.toml the droop rows simulate the extracted
+   netlist, so a patch of the schematic alone no longer reached the simulation (51 uV at tt
+   against 418 mV before). The planted fault now wires S2's pMOS gate to S2 in the schematic
+   and in the drawing alike, so LVS still matches and the extracted core carries the fault.

@@ -3,8 +3,13 @@ Design review
 
 The plan was reviewed before design by reviewers who had only the specification and the
 plan, working by hand from the kit's model cards. A second review of the plan added X1 and
-X2. Each finding below held for the plan and was fixed in it or in the design. The last column
-names the test or run that covers the finding and says whether it exists yet.
+X2. R11 to R16 come from a review of the first whole circuit, its netlists, waveforms and
+bench runs. The plan change that answers them (doc/plan_change.rst: a six-bit trim on a 4:32
+diode array, Rs of 6 MOhm, the core's bias steered while it is off, the droop bench at the
+held level) was reviewed before it was built by a reviewer who had only the specification and
+the changed plan, with hand calculation and a few scratch runs, and that added X3 to X7. Each
+finding below held and was fixed in the plan or the design. The last column names the test
+or run that covers it and says whether it exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +51,8 @@ names the test or run that covers the finding and says whether it exists yet.
        kit's models have no gate current and no nMOS GIDL.
      - serious
      - The circuit fault becomes the pMOS gate of S2 wired to S2 in place of S2B.
-     - The fault entry on the droop row (not built yet, pending), and one run of the G and GB
-       swap recorded in the design notes (not run yet).
+     - The fault entry on the droop row (exists), and one run of the G and GB swap recorded in
+       the design notes (run, recorded).
    * - R5
      - Core flicker above 15 Hz folds into the band through the 33 ms sampling and raises its
        in-band rms by about 1.25.
@@ -61,7 +66,7 @@ names the test or run that covers the finding and says whether it exists yet.
      - minor
      - The trim shorts segments of the upper resistors R2, where the switches carry a small
        share, with 0.4 mV budgeted.
-     - The tc bench at codes 0, 16 and 31 at fast_hot, run once and recorded (not run yet).
+     - Replaced by the check of X7 (run, recorded).
    * - R7
      - A kit inverter driving each control line in the benches would invert every line, so
        S1 and S2 would close in the hold.
@@ -105,3 +110,79 @@ names the test or run that covers the finding and says whether it exists yet.
      - The sequencer's Icarus test enters TM=10 in cycles 1 and 2 (exists), and the tm10
        bench takes TM=10 so that it lands in cycles 0, 1 and 2 of a running refresh, held to
        100 uV by the tm10_hold_shift row (exists).
+   * - R11
+     - 30 samples of the tc bench at tt spread VOUT at code 16 by 23.8 mV sigma, 28.9 mV with
+       the npn13G2 alone mismatched, so the +-38 mV trim covered under 2 sigma. An error in
+       dVBE reaches VBG 8.9 times, since Ra carries both branches' PTAT current.
+     - serious
+     - Q1 is four unit instances and Q2 thirty-two, and TRIM has six bits of 2.4 mV.
+     - 30-sample tc runs at each corner, recorded in the design notes: 16.0 mV sigma, 4 sigma
+       fits with 6.6 mV or more to spare on each side (run, recorded).
+   * - R12
+     - The droop of a floating HOLD at 1.2 V followed the integrator's step and method by up
+       to 130 uV, and an operating point showed the same resolution error as 40 to 90 fA.
+     - serious
+     - The droop bench puts its ground at the held level and runs each hold at half the step
+       and with trap as well.
+     - The droop rows, which print the shifts at every corner (exist). Extracted: 5.7, 7.1 and
+       0.3 uV at tt, slow_cold and fast_hot, moving by under 0.5 uV.
+   * - R13
+     - The noise estimate was 36 to 39 uV against the 40 uV row and the 30 uV budget.
+     - serious
+     - Rs of 6 MOhm halves the white-noise bandwidth, and the core's input pair grows to
+       4500 um2.
+     - The corenoise and bufnoise runs at every corner, 26.9, 25.4 and 29.3 uV (design runs,
+       exist). The model's noise row is not built yet (pending).
+   * - R14
+     - VOUT moved by 0.4 mV and GUARD by 14 mV at every BG_EN edge, which set the refresh step.
+     - minor
+     - The core steers its bias into a dummy diode while it is off, and its bias output in
+       lithe_bias is cascoded.
+     - The refresh_step row at every corner (exists).
+   * - R15
+     - make typ printed nothing until the end.
+     - minor
+     - make typ follows the whole bench's log, which prints the trim search and each refresh.
+     - Tried on this machine (make typ).
+   * - R16
+     - tm10 took 12.5 minutes a corner in six runs in series.
+     - minor
+     - The mid-hold case enters TM=10 after START's hold, and the six runs go three at a time.
+     - The CI time of .ci/run (recorded in the closing note of each landing).
+   * - X3
+     - The 4:32 array runs Q1 at a quarter of the current density, so VBE1 falls by 36 mV and
+       code 32 would land near 1.158 V. A part 4 sigma low then needs 98 mV of reach against
+       78 mV.
+     - serious
+     - The fixed part of R2 is set from a coretc run of the new array, so code 32 gives
+       1.200 V at tt.
+     - The coretc run at code 32 and the 30-sample tc runs (run, recorded).
+   * - X4
+     - At the 31 to 32 carry five switches close and one opens, so the step was 2.7 mV
+       nominal, and up to 4.15 mV in mismatch samples.
+     - minor
+     - Each segment is lengthened by its switch's on-resistance less the contacts, the LSB is
+       2.4 mV, and the segments are 2 um wide.
+     - The tc bench prints the largest step: at most 2.45 mV nominal, 3.0 mV at worst over 90
+       samples (run, recorded; the mismatch figure stays above 2.5 mV).
+   * - X5
+     - The tc bench stopped when VOUT at any code fell below 1.1 V, which code 0 of a part
+       1.3 sigma low does, so mismatch samples would fail instead of giving a figure.
+     - minor
+     - The bench judges the core by its supply current and by VOUT at the chosen code.
+     - The tc and tc_mismatch rows (exist).
+   * - X6
+     - With the steering alone, IB_BG still swung from VDD - 0.8 V to VDD when the core
+       started, because pb is pulled to VDD while the core is off, and NBIAS still kicked by
+       3.3 mV.
+     - minor
+     - The lithe_bias output that feeds the core is cascoded, so its drain swing no longer
+       reaches NBIAS.
+     - The refresh_step row at every corner (exists).
+   * - X7
+     - The check of R6, a TC spread of 5 ppm/C across codes, cannot pass with a six-bit trim,
+       which adds up to 80 mV of intended PTAT, and does not measure the switches.
+     - minor
+     - Codes 0, 32 and 63 are run as drawn and with each closed switch shorted, against the
+       0.4 mV budget.
+     - That pair of runs at slow_cold and fast_hot: 0.27 mV at worst (run, recorded).

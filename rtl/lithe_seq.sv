@@ -13,7 +13,7 @@ module lithe_seq (
     input  logic       CLK,
     input  logic       EN,
     input  logic [1:0] TM,
-    input  logic [4:0] TRIM,
+    input  logic [5:0] TRIM,
     output logic       BG_EN,
     output logic       BG_ENB,
     output logic       S1,
@@ -28,8 +28,8 @@ module lithe_seq (
     output logic       SEL2B,
     output logic       EN_OUT,
     output logic       EN_OUTB,
-    output logic [4:0] TRIM_OUT,
-    output logic [4:0] TRIM_OUTB
+    output logic [5:0] TRIM_OUT,
+    output logic [5:0] TRIM_OUTB
 );
 
   localparam logic [1:0] TM_TRIM = 2'b01;

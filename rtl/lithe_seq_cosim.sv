@@ -2,21 +2,21 @@
 `timescale 1ns / 1ps
 
 // Bit i is the i-th node of the d_cosim port lists, because the vectors are declared [0:N].
-// inputs:  CLK EN TM0 TM1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+// inputs:  CLK EN TM0 TM1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 // outputs: BGEN BGENB S1 S1B S2 S2B G GB SEL1 SEL1B SEL2 SEL2B EN ENB
-//          TRIM0 TRIMB0 TRIM1 TRIMB1 TRIM2 TRIMB2 TRIM3 TRIMB3 TRIM4 TRIMB4
+//          TRIM0 TRIMB0 TRIM1 TRIMB1 TRIM2 TRIMB2 TRIM3 TRIMB3 TRIM4 TRIMB4 TRIM5 TRIMB5
 module lithe_seq_cosim (
-    input  logic [0:8]  in_bits,
-    output logic [0:23] out_bits
+    input  logic [0:9]  in_bits,
+    output logic [0:25] out_bits
 );
 
-  logic [4:0] trim, trim_b;
+  logic [5:0] trim, trim_b;
 
   lithe_seq sequencer (
       .CLK      (in_bits[0]),
       .EN       (in_bits[1]),
       .TM       ({in_bits[3], in_bits[2]}),
-      .TRIM     ({in_bits[8], in_bits[7], in_bits[6], in_bits[5], in_bits[4]}),
+      .TRIM     ({in_bits[9], in_bits[8], in_bits[7], in_bits[6], in_bits[5], in_bits[4]}),
       .BG_EN    (out_bits[0]),
       .BG_ENB   (out_bits[1]),
       .S1       (out_bits[2]),
@@ -35,7 +35,7 @@ module lithe_seq_cosim (
       .TRIM_OUTB(trim_b)
   );
 
-  for (genvar i = 0; i < 5; i++) begin : trim_pair
+  for (genvar i = 0; i < 6; i++) begin : trim_pair
     assign out_bits[14 + 2 * i] = trim[i];
     assign out_bits[15 + 2 * i] = trim_b[i];
   end

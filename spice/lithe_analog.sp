@@ -2,9 +2,9 @@
 * Control inputs are the VDDL-level complementary lines of the sequencer. Their VDD-level
 * copies carry the prefix h_ (ngspice folds case, so the names must differ in letters).
 .subckt lithe_analog VDD VSS VOUT ATEST BGEN BGENB S1 S1B S2 S2B G GB SEL1 SEL1B SEL2 SEL2B
-+ EN ENB TRIM0 TRIMB0 TRIM1 TRIMB1 TRIM2 TRIMB2 TRIM3 TRIMB3 TRIM4 TRIMB4
++ EN ENB TRIM0 TRIMB0 TRIM1 TRIMB1 TRIM2 TRIMB2 TRIM3 TRIMB3 TRIM4 TRIMB4 TRIM5 TRIMB5
 
-* level shifters
+* level shifters, thirteen
 XLBGEN VDD VSS BGEN BGENB h_bgen h_bgenb lithe_ls
 XLS1 VDD VSS S1 S1B h_s1 h_s1b lithe_ls
 XLS2 VDD VSS S2 S2B h_s2 h_s2b lithe_ls
@@ -17,11 +17,12 @@ XLT1 VDD VSS TRIM1 TRIMB1 h_trim1 h_trimb1 lithe_ls
 XLT2 VDD VSS TRIM2 TRIMB2 h_trim2 h_trimb2 lithe_ls
 XLT3 VDD VSS TRIM3 TRIMB3 h_trim3 h_trimb3 lithe_ls
 XLT4 VDD VSS TRIM4 TRIMB4 h_trim4 h_trimb4 lithe_ls
+XLT5 VDD VSS TRIM5 TRIMB5 h_trim5 h_trimb5 lithe_ls
 
 * bias, core, hold, buffers, test mux
 XBIAS VDD VSS h_en h_enb ib_bg ib_gd ib_buf lithe_bias
-XBG VDD VSS h_bgen h_bgenb ib_bg h_trim0 h_trim1 h_trim2 h_trim3 h_trim4
-+ h_trimb0 h_trimb1 h_trimb2 h_trimb3 h_trimb4 vbg vbgf lithe_bandgap
+XBG VDD VSS h_bgen h_bgenb ib_bg h_trim0 h_trim1 h_trim2 h_trim3 h_trim4 h_trim5
++ h_trimb0 h_trimb1 h_trimb2 h_trimb3 h_trimb4 h_trimb5 vbg vbgf lithe_bandgap
 XHOLD vbgf mid hold guard h_s1 h_s1b h_s2 h_s2b h_g h_gb VSS lithe_hold
 XGUARD VDD VSS h_en ib_gd hold guard lithe_guard
 XBUF VDD VSS h_en h_enb ib_buf hold VOUT lithe_buffer

@@ -9,7 +9,7 @@ XM1P MID S1B VBGF GUARD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u p
 
 * S2, MID to HOLD
 * Minimum area sets the pedestal, equal n and p halves cancel most of it. On-resistance
-* at 1.2 V with 2.7 V gates is well under 200 kOhm, negligible against the 3 MOhm Rs.
+* at 1.2 V with 2.7 V gates is well under 200 kOhm, negligible against the 6 MOhm Rs.
 XM2N HOLD S2 MID VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM2P HOLD S2B MID GUARD sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -35,9 +35,4 @@ XC13 HOLD VSS cap_cmim w=40.8u l=40.8u
 XC14 HOLD VSS cap_cmim w=40.8u l=40.8u
 XC15 HOLD VSS cap_cmim w=40.8u l=40.8u
 XC16 HOLD VSS cap_cmim w=40.8u l=40.8u
-
-* wire loads until the core is drawn
-XCW1 MID VSS cparasitic c=5f
-XCW2 GUARD VSS cparasitic c=20f
-XCW3 VBGF VSS cparasitic c=10f
 .ends lithe_hold

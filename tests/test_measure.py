@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import measure  # noqa: E402
+from lithe import measure  # noqa: E402
 
 STEP = 1e-5
 

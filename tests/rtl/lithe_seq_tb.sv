@@ -9,10 +9,10 @@ module lithe_seq_tb;
   logic       CLK = 1'b0;
   logic       EN = 1'b0;
   logic [1:0] TM = 2'b00;
-  logic [4:0] TRIM = 5'd16;
+  logic [5:0] TRIM = 6'd32;
 
   logic BG_EN, BG_ENB, S1, S1B, S2, S2B, G, GB, SEL1, SEL1B, SEL2, SEL2B, EN_OUT, EN_OUTB;
-  logic [4:0] TRIM_OUT, TRIM_OUTB;
+  logic [5:0] TRIM_OUT, TRIM_OUTB;
 
   lithe_seq dut (.*);
 
@@ -206,7 +206,7 @@ module lithe_seq_tb;
     #(2.3 * PERIOD);
     check({BG_EN, S1, S2, G, SEL1, SEL2} === 6'b011000, "reset: START state, no unknowns");
     check({BG_ENB, S1B, S2B, GB, SEL1B, SEL2B, EN_OUTB} === 7'b1001111, "reset: complements");
-    check(TRIM_OUT === 5'd16 && TRIM_OUTB === 5'd15, "reset: TRIM passes through");
+    check(TRIM_OUT === 6'd32 && TRIM_OUTB === 6'd31, "reset: TRIM passes through");
 
     // Release and first hold
     EN = 1'b1;

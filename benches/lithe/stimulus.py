@@ -1,8 +1,8 @@
 """Sources, trim search and event report shared by the whole-circuit benches."""
 import re
 
-from lithe_sim import ROOT, control_ports
-from measure import MeasureError, falling_edges, read_wrdata, rising_edges
+from .measure import MeasureError, falling_edges, read_wrdata, rising_edges
+from .sim import ROOT, control_ports
 
 # Saved vectors of a whole-circuit run, in wrdata column order
 SAVED = ["vout", "ivdd", "bgen", "s1", "s2", "g", "sel1", "sel2", "hold", "vbgf", "vbg", "guard",
@@ -26,8 +26,12 @@ def driven(name, level):
     return f"V{name} {name}_s 0 dc {level}\nR{name} {name}_s {name} 1k\n"
 
 
+TRIM_BITS = 6
+CODES = 1 << TRIM_BITS
+
+
 def bits(code):
-    return [(code >> bit) & 1 for bit in range(5)]
+    return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
 
 
 def static_lines(state, code, vddl):
@@ -42,9 +46,9 @@ def static_lines(state, code, vddl):
 
 def trim_search(corner):
     """The code whose VOUT lies nearest 1.200 V at 27 C in the TM=01 state."""
-    body = SUPPLIES + LOADS + DUT + "\n" + static_lines(TRIM_STATE, 16, corner.vddl)
+    body = SUPPLIES + LOADS + DUT + "\n" + static_lines(TRIM_STATE, CODES // 2, corner.vddl)
     body += ".control\nset num_threads=1\n"
-    for code in range(32):
+    for code in range(CODES):
         for bit, value in enumerate(bits(code)):
             body += f"alter @vtrim{bit}[dc] = {corner.vddl * value}\n"
             body += f"alter @vtrimb{bit}[dc] = {corner.vddl * (1 - value)}\n"
@@ -58,8 +62,8 @@ def trim_search(corner):
         if float(vbg) < 0.9:
             raise MeasureError(f"trim code {code}: the core is not running (VBG {vbg} V)")
         found[int(code)] = float(vout)
-    if sorted(found) != list(range(32)):
-        raise MeasureError(f"trim search printed {len(found)} of 32 codes")
+    if sorted(found) != list(range(CODES)):
+        raise MeasureError(f"trim search printed {len(found)} of {CODES} codes")
     return min(found, key=lambda code: abs(found[code] - 1.2))
 
 
@@ -69,14 +73,14 @@ def driver():
     if not vvp.exists():
         raise MeasureError(f"{vvp} is missing; run make rtl")
     model = f'.model lithe_seq_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"]\n'
-    return (ROOT / "benches/seq_driver.sp").read_text() + model
+    return (ROOT / "benches/lithe/seq_driver.sp").read_text() + model
 
 
 def run_body(corner, code, enable, stop, data, modes=((0.0, 0),), loads=LOADS):
     """Sequencer and analog part from EN, saving SAVED into data. modes lists (time, TM)
     steps, each taken with a 100 ns edge."""
     body = SUPPLIES + loads + driver() + "\n" + DUT + "\n"
-    body += ("XSEQ vddl 0 clk en tm0 tm1 trim0 trim1 trim2 trim3 trim4 "
+    body += ("XSEQ vddl 0 clk en tm0 tm1 trim0 trim1 trim2 trim3 trim4 trim5 "
              + " ".join(control_ports()) + " lithe_seq_drv\n")
     body += "Vclk clk_s 0 pulse(0 {vddl} 0.5m 100n 100n 0.4999m 1m)\nRclk clk_s clk 1k\n"
     body += f"Ven en_s 0 pwl(0 0 {enable} 0 {enable + 100e-9} {{vddl}})\nRen en_s en 1k\n"
@@ -100,6 +104,7 @@ def run_body(corner, code, enable, stop, data, modes=((0.0, 0),), loads=LOADS):
 def trimmed(corner):
     """The trim search, with the code printed as a figure."""
     code = trim_search(corner)
+    print(f"trim search done at 27 C: code {code}")
     print(f"trim_code = {code}")
     return code
 
@@ -107,6 +112,7 @@ def trimmed(corner):
 def simulate(corner, name, title, code, enable, stop, modes=((0.0, 0),), loads=LOADS):
     """One run from EN (see run_body), saved as NAME.dat, read back as named vectors."""
     data = f"{name}.dat"
+    print(f"{name}: {stop * 1e3:.1f} ms from EN at {corner.name}")
     corner.run(name, corner.deck(title, run_body(corner, code, enable=enable, stop=stop,
                                                  data=data, modes=modes, loads=loads)))
     return read_wrdata(corner.folder / data, SAVED)

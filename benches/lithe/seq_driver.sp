@@ -3,28 +3,29 @@
 * knows the project root, for example
 * .model lithe_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lithe_seq.vvp"]
 
-.subckt lithe_seq_drv VDDL VSS CLK EN TM0 TM1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+.subckt lithe_seq_drv VDDL VSS CLK EN TM0 TM1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + BGEN BGENB S1 S1B S2 S2B G GB SEL1 SEL1B SEL2 SEL2B EN_OUT EN_OUTB
 + TRIM_OUT0 TRIM_OUTB0 TRIM_OUT1 TRIM_OUTB1 TRIM_OUT2 TRIM_OUTB2 TRIM_OUT3 TRIM_OUTB3 TRIM_OUT4 TRIM_OUTB4
++ TRIM_OUT5 TRIM_OUTB5
 
 * Input bridges
 * A single threshold keeps CLK from passing through an unknown level, which Verilog would
 * count as an extra edge.
-ASAMPLE [CLK EN TM0 TM1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4]
-+ [CLK_D EN_D TM0_D TM1_D TRIM0_D TRIM1_D TRIM2_D TRIM3_D TRIM4_D] seq_adc
+ASAMPLE [CLK EN TM0 TM1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5]
++ [CLK_D EN_D TM0_D TM1_D TRIM0_D TRIM1_D TRIM2_D TRIM3_D TRIM4_D TRIM5_D] seq_adc
 .model seq_adc adc_bridge in_low={vddl/2} in_high={vddl/2}
 
 * Sequencer
-ASEQ [CLK_D EN_D TM0_D TM1_D TRIM0_D TRIM1_D TRIM2_D TRIM3_D TRIM4_D]
+ASEQ [CLK_D EN_D TM0_D TM1_D TRIM0_D TRIM1_D TRIM2_D TRIM3_D TRIM4_D TRIM5_D]
 + [BGEN_Q BGENB_Q S1_Q S1B_Q S2_Q S2B_Q G_Q GB_Q SEL1_Q SEL1B_Q SEL2_Q SEL2B_Q EN_Q ENB_Q
-+ T0_Q TB0_Q T1_Q TB1_Q T2_Q TB2_Q T3_Q TB3_Q T4_Q TB4_Q] lithe_seq_rtl
++ T0_Q TB0_Q T1_Q TB1_Q T2_Q TB2_Q T3_Q TB3_Q T4_Q TB4_Q T5_Q TB5_Q] lithe_seq_rtl
 
 * Output bridges
 * The default 1 ns edges make the solver take needless tiny steps.
 ADRIVE [BGEN_Q BGENB_Q S1_Q S1B_Q S2_Q S2B_Q G_Q GB_Q SEL1_Q SEL1B_Q SEL2_Q SEL2B_Q EN_Q ENB_Q
-+ T0_Q TB0_Q T1_Q TB1_Q T2_Q TB2_Q T3_Q TB3_Q T4_Q TB4_Q]
++ T0_Q TB0_Q T1_Q TB1_Q T2_Q TB2_Q T3_Q TB3_Q T4_Q TB4_Q T5_Q TB5_Q]
 + [BGEN_A BGENB_A S1_A S1B_A S2_A S2B_A G_A GB_A SEL1_A SEL1B_A SEL2_A SEL2B_A EN_A ENB_A
-+ T0_A TB0_A T1_A TB1_A T2_A TB2_A T3_A TB3_A T4_A TB4_A] seq_dac
++ T0_A TB0_A T1_A TB1_A T2_A TB2_A T3_A TB3_A T4_A TB4_A T5_A TB5_A] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vddl} t_rise=20n t_fall=20n
 
 * Line buffers
@@ -52,5 +53,7 @@ XB21 TRIM_OUT3 T3_A VDDL VSS sg13g2_buf_1
 XB22 TRIM_OUTB3 TB3_A VDDL VSS sg13g2_buf_1
 XB23 TRIM_OUT4 T4_A VDDL VSS sg13g2_buf_1
 XB24 TRIM_OUTB4 TB4_A VDDL VSS sg13g2_buf_1
+XB25 TRIM_OUT5 T5_A VDDL VSS sg13g2_buf_1
+XB26 TRIM_OUTB5 TB5_A VDDL VSS sg13g2_buf_1
 
 .ends lithe_seq_drv

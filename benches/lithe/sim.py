@@ -2,17 +2,18 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
-from measure import MeasureError
+from .measure import MeasureError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # Control lines of lithe_analog in port order, each followed by its complement
 LINES = ["bgen", "s1", "s2", "g", "sel1", "sel2", "en",
-         "trim0", "trim1", "trim2", "trim3", "trim4"]
+         "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]
 
 
 def control_ports():
@@ -37,6 +38,8 @@ class Corner:
             self.temp = float(os.environ["SIGNOFF_TEMP"])
         except KeyError as missing:
             raise SystemExit(f"error: {missing} is not set; run this bench under signoff")
+        # signoff keeps the command's output in its log as it runs, so progress shows there
+        sys.stdout.reconfigure(line_buffering=True)
         self.folder.mkdir(parents=True, exist_ok=True)
         init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
         init += [f"osdi {KIT / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
@@ -55,17 +58,20 @@ class Corner:
         return "\n".join([f"* {title}", header, self.netlist, analog, body, ".end", ""])
 
     def run(self, name, text):
-        """Run one deck in the corner's folder and return its log; a failed run raises."""
+        """Run one deck in the corner's folder and return its standard output; a failed run
+        raises."""
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
+        notes = self.folder / f"{name}.err"
         deck.write_text(text)
-        with open(log, "w") as output:
+        # ngspice's notes go to stderr and would split the lines that a bench parses
+        with open(log, "w") as output, open(notes, "w") as errors:
             status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                    stdout=output, stderr=subprocess.STDOUT)
+                                    stdout=output, stderr=errors)
         result = log.read_text(errors="replace")
-        checked = cosim_reversals(result, name)
+        checked = cosim_reversals(result + notes.read_text(errors="replace"), name)
         if status.returncode != 0 or re.search(r"(?m)^Error|fatal|aborted", checked):
-            raise MeasureError(f"ngspice failed on {deck}, see {log}")
+            raise MeasureError(f"ngspice failed on {deck}, see {log} and {notes}")
         return result
 
 

@@ -1,0 +1,1 @@
+"""Shared code of the LITHE command benches: deck assembly, stimulus and waveform measures."""

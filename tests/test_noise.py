@@ -1,0 +1,66 @@
+"""Known-answer tests of the sampled-noise arithmetic."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import noise  # noqa: E402
+
+PERIOD = 33e-3
+
+
+def test_ktc_of_40_pf_at_300_k():
+    assert noise.ktc_rms(40e-12, 300.0) == pytest.approx(10.2e-6, rel=0.005)
+
+
+def test_ktc_catches_a_factor_of_two_in_ch():
+    assert noise.ktc_rms(80e-12, 300.0) == pytest.approx(10.2e-6 / np.sqrt(2), rel=0.005)
+    assert noise.ktc_rms(80e-12, 300.0) != pytest.approx(10.2e-6, rel=0.1)
+
+
+def test_white_noise_follows_equation_2_14():
+    bandwidth, density = 2000.0, 1e-12
+    frequency = np.array([1e-3, bandwidth])
+    spectrum = np.array([density, density])
+    band = np.array([0.5, 2.0, 7.0, 10.0])
+    aliases = int(np.ceil(bandwidth * PERIOD)) + 2
+    held = noise.held_spectrum(frequency, spectrum, PERIOD, band, aliases)
+    expected = 2 * bandwidth * PERIOD * density * noise.sinc_squared(band, PERIOD)
+    assert held == pytest.approx(expected, rel=0.01)
+
+
+def test_a_swapped_period_is_caught():
+    frequency = np.array([1e-3, 2000.0])
+    spectrum = np.array([1e-12, 1e-12])
+    band = np.array([5.0])
+    right = noise.held_spectrum(frequency, spectrum, PERIOD, band, 80)
+    wrong = noise.held_spectrum(frequency, spectrum, 32e-3, band, 80)
+    assert abs(wrong[0] / right[0] - 1) > 0.02
+
+
+def test_contributions_add_as_powers_in_either_order():
+    assert noise.total(3.0, 4.0) == pytest.approx(5.0)
+    assert noise.total(4.0, 3.0) == pytest.approx(5.0)
+
+
+def test_a_spectrum_short_of_the_corner_fails():
+    frequency = np.geomspace(0.01, 1000.0, 50)
+    with pytest.raises(noise.NoiseError):
+        noise.sampled_rms(frequency, 1e-12 / frequency, PERIOD, corner=663.0)
+
+
+def test_a_missing_file_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectrum(tmp_path / "absent.txt")
+
+
+def test_a_garbled_file_fails(tmp_path):
+    garbled = tmp_path / "noise.txt"
+    garbled.write_text("1.0 2e-7\n10.0 nan\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectrum(garbled)
+    garbled.write_text("frequency density\n1 2\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_spectrum(garbled)

@@ -1,24 +1,25 @@
 # LITHE
 
 LITHE is the voltage reference IP of a wearable ECG patch chip, in IHP SG13G2. A bandgap core
-runs for 4 ms of every 33 ms; its output is sampled through a guarded sample-and-hold onto a
+runs for 4 ms of every 33 ms, its output is sampled through a guarded sample-and-hold onto a
 40 pF MIM capacitor, and a two-stage Miller buffer drives the held 1.2 V onto VOUT for the
 patch ADC. The IP runs from a 2.7 to 3.6 V cell over 0 to 70 C and averages under 4.5 uA. A
 sequencer on the 1.2 V always-on rail runs the refresh from a 1 kHz clock.
 
-This is the first whole circuit: every analog block is a first-cut transistor circuit, and the
-sequencer's RTL acts on it through ngspice's d_cosim under Icarus. The hold core is not drawn
-yet, and the model, the sequencer's own bench and flow, the droop screen and the datasheet are
-not built; signoff/pending lists them.
+Every analog block is a hand-written transistor circuit in spice/, the sequencer's RTL acts on
+it through ngspice's d_cosim under Icarus, and the hold core lithe_hold is drawn from the
+kit's device generators (layout/lithe_hold.tcl, doc/lithe_hold.png) and simulated from its
+extracted netlist. The Python model of errors and noise, the sequencer's own bench and flow,
+the droop screen and the datasheet are not built yet; signoff/pending lists them.
 
 ## Block diagram
 
 ```
  VDDL (1.2 V) domain                       VDD (2.7 to 3.6 V) domain
 
- CLK ──┐                              ┌───────────────┐ VBG   Rs 3 MOhm   VBGF
- EN  ──┤  lithe_seq      12 lines     │ lithe_bandgap ├──────/\/\/\───────┐
- TM  ──┤  rtl/lithe_seq.sv  ──▶ 12 ×  └───────▲───────┘                   │ S1
+ CLK ──┐                              ┌───────────────┐ VBG   Rs 6 MOhm   VBGF
+ EN  ──┤  lithe_seq      13 lines     │ lithe_bandgap ├──────/\/\/\───────┐
+ TM  ──┤  rtl/lithe_seq.sv  ──▶ 13 ×  └───────▲───────┘                   │ S1
  TRIM ─┘  complementary       lithe_ls        │ IB_BG          GUARD ──G──┤ MID
                                        ┌──────┴──────┐                    │ S2
                                        │ lithe_bias  │        HOLD ───────┴── Ch 40 pF
@@ -30,71 +31,134 @@ not built; signoff/pending lists them.
                              lithe_mux ──▶ ATEST  (GUARD in TM=10, VBG in TM=01)
 ```
 
-S1, S2 and G are T-gates (spice/lithe_hold.sp); the pMOS wells of S1 and S2 sit on GUARD.
-spice/lithe_analog.sp joins the blocks and the twelve level shifters. One refresh period is 33
-clock cycles: BG_EN rises at cycle 0, G opens at 1, S1 closes at 1 falling, S2 closes at 2 and
-opens at 3, S1 opens at 3 falling, G closes and BG_EN falls at 4.
+S1, S2 and G are T-gates (spice/lithe_hold.sp), and the pMOS wells of S1 and S2 sit on GUARD,
+so during the hold the inner switch S2 has almost no voltage across its channel or junctions.
+spice/lithe_analog.sp joins the blocks and the thirteen level shifters.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 2.7 to 3.6 V | cell supply |
+| VSS | ground | 0 V | ground and substrate |
+| VDDL | supply | 1.2 V ±10 % | always-on logic rail |
+| CLK | input | VDDL | 1 kHz refresh clock, 50 % duty |
+| EN | input | VDDL | high enables; low powers the IP down and resets the sequencer |
+| TM[1:0] | input | VDDL | test mode, see below |
+| TRIM[5:0] | input | VDDL | static trim code, 32 is the middle, about 2.4 mV a step |
+| VOUT | output | 1.2 V | reference to the ADC, 20 to 200 pF |
+| ATEST | output | analog | test output, high impedance in normal operation; read it with an input that draws under 5 nA |
+
+## Refresh sequence
+
+All events are on CLK edges. One refresh period is 33 cycles, and S2 stays open for 32 of
+them.
+
+| Cycle | Edge | Event |
+|---|---|---|
+| 0 | rising | BG_EN high, the core starts |
+| 1 | rising | G opens |
+| 1 | falling | S1 closes, MID moves to VBGF |
+| 2 | rising | S2 closes, HOLD settles through Rs (tau about 240 us) |
+| 3 | rising | S2 opens, the hold begins |
+| 3 | falling | S1 opens |
+| 4 | rising | G closes, BG_EN low |
+
+| TM | Mode |
+|---|---|
+| 00 | normal refresh every 33 cycles |
+| 01 | trim: core on, S1 and S2 closed, G open, VBG on ATEST |
+| 10 | hold screen: refresh inhibited for 256 cycles, GUARD (the held voltage) on ATEST after a precharge from VBG |
+| 11 | reserved, behaves as 00 |
+
+EN low resets the sequencer into START (S1 and S2 closed), which lasts until three cycles
+after EN has passed a two-stage synchroniser.
+
+## Corners
+
+| Corner | MOS | Resistors, MIM, npn13G2 | VDD | VDDL | Temperature |
+|---|---|---|---|---|---|
+| tt | tt | typical | 3.0 V | 1.2 V | 27 C |
+| slow_cold | ss | wcs | 2.7 V | 1.08 V | 0 C |
+| fast_hot | ff | bcs | 3.6 V | 1.32 V | 70 C |
+
+The droop rows run at 70 C at every corner. `make crossings` adds fast and hot at 2.7 V,
+slow MOS with fast passives and the reverse, and sf and fs at 3.6 V with VDDL at 1.08 V
+(doc/corners.rst).
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn or extracted yet), run with
-`signoff sim signoff/lithe.toml BENCH --corner CORNER`; the bench and corner name the run. A
-whole `signoff run signoff/lithe.toml` from a clean clone (the CI job) gave the same figures
-for every row at its corners. The
-tc mismatch figure is the worst of ten fixed-seed samples at tt (`--samples 10`). tt is 3.0 V,
-27 C; slow_cold is ss, 2.7 V, 0 C; fast_hot is ff, 3.6 V, 70 C.
+Figures from `signoff run signoff/lithe.toml` on this tree (build/signoff/lithe/spec, from a
+CI-like run before landing), with every block on the schematic except the hold core, which is
+simulated from its extracted layout. The tc_mismatch figure is the worst of ten fixed-seed
+samples at tt. Each row is judged by signoff, whose last line is the verdict; only SIGNOFF
+PASS is signed off.
 
-| Row (bench) | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| function_typ, function: VOUT error after trim (whole) | 3 mV at tt, 12 mV | 1.11 mV | 1.27 mV | 2.03 mV |
-| supply_current: average cell current (whole) | 4.5 uA at tt | 2.93 uA | 2.40 uA | 3.81 uA |
-| refresh_step: VOUT step at a refresh (whole) | 2 mV | 0.61 mV | 0.55 mV | 0.72 mV |
-| trim code found at 27 C (whole) | | 16 | 13 | 17 |
-| settle: VOUT within 1 mV from EN (startup) | 5 ms | 0.87 ms | 1.05 ms | 0.70 ms |
-| droop over a 32 ms hold at 70 C (droop) | 500 uV (stretch 150) | 39 uV | 68 uV | 108 uV |
-| tc: box TC after one trim at 27 C (tc) | 100 ppm/C (stretch 40 at tt) | 3.7 ppm/C | 6.7 ppm/C | 6.4 ppm/C |
-| tc_mismatch: worst of 10 samples at tt (tc) | 100 ppm/C | 34.2 ppm/C | | |
-| phase_margin, worst of 20, 63, 200 pF (pm) | 55 deg | 68.0 deg | 70.8 deg | 65.0 deg |
-| bandgap_pm (bgloop) | 55 deg | 70.5 deg | 73.2 deg | 67.1 deg |
-| guard_pm (guardloop) | 55 deg | 90.2 deg | 90.2 deg | 90.1 deg |
-| bandgap_start (bgstart) | 1 ms | 0.122 ms | 0.158 ms | 0.087 ms |
-| bias_start (biasstart) | 1 ms | 0.002 ms | 0.002 ms | 0.002 ms |
-| tm10_hold_shift, the project's own row (tm10) | 100 uV | 19.3 uV | 1.4 uV | 16.5 uV |
+| Row (bench) | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function_typ, function: VOUT error after trim (whole) | 3 mV at tt, 12 mV | 0.16 mV | 1.04 mV | 0.58 mV | met |
+| supply_current: average cell current (whole) | 4.5 uA at tt | 2.99 uA | | | met |
+| refresh_step: VOUT step at a refresh (whole) | 2 mV | 0.10 mV | 0.02 mV | 0.11 mV | met |
+| trim code found at 27 C (whole) | | 32 | 29 | 34 | |
+| settle: VOUT within 1 mV from EN (startup) | 5 ms | 1.74 ms | 2.10 ms | 1.42 ms | met |
+| droop: 32 ms hold at 70 C, extracted core (droop) | 500 uV | 5.7 uV | 7.1 uV | 0.3 uV | met |
+| droop_stretch | 150 uV | 5.7 uV | 7.1 uV | 0.3 uV | met (stretch) |
+| tc: box TC after one trim at 27 C (tc) | 100 ppm/C | 4.9 ppm/C | 7.2 ppm/C | 3.5 ppm/C | met |
+| tc_mismatch: worst of 10 samples at tt (tc) | 100 ppm/C | 9.4 ppm/C | | | met |
+| tc_stretch | 40 ppm/C at tt | 4.9 ppm/C | | | met (stretch) |
+| phase_margin, worst of 20, 63, 200 pF (pm) | 55 deg | 68.0 deg | 70.8 deg | 65.0 deg | met |
+| bandgap_pm (bgloop) | 55 deg | 66.1 deg | 69.0 deg | 62.3 deg | met |
+| guard_pm (guardloop) | 55 deg | 90.2 deg | 90.2 deg | 90.1 deg | met |
+| bandgap_start (bgstart) | 1 ms | 0.059 ms | 0.070 ms | 0.045 ms | met |
+| bias_start (biasstart) | 1 ms | 0.002 ms | 0.002 ms | 0.002 ms | met |
+| tm10_hold_shift, the project's own row (tm10) | 100 uV | 31.3 uV | 5.8 uV | 22.8 uV | met |
+| noise, 0.1 to 10 Hz (model) | 40 uV | | | | not built |
+| model_droop (model) | 1 | | | | not built |
+| logic_bench, logic_reset (logic) | 0 | | | | not built |
+| flow_slack, flow_route (flow) | 0 ns, 0 | | | | not built |
 
-The noise and model_droop rows (model), and the logic_bench, logic_reset, flow_slack and
-flow_route rows (sequencer bench and flow) have no bench yet and stand in signoff/pending.
-The figures of a CI run are in build/signoff/lithe/report.json and its spec/table.md. The
-whole bench's log lists each BG_EN pulse with its switch events in order, from cycle 0, and
-VOUT at cycle 0 and cycle 4 of each refresh.
+The noise row waits for the model bench. Until then the corenoise and bufnoise design runs
+give a hand estimate of 26.9, 25.4 and 29.3 uV at tt, slow_cold and fast_hot (schematic, see
+doc/design_notes.rst). `signoff run signoff/lithe_hold.toml` judges the drawn core alone: zero
+DRC errors, an LVS match and the droop row on its extracted netlist, with SIGNOFF PASS. The
+whole-circuit benches keep their ground at VSS, where HOLD drifts by about 0.1 mV over a hold
+for numerical reasons, so their refresh step and tm10 figures carry that drift
+(doc/design_notes.rst). The longer sweeps are in doc/corners.rst.
 
 ## Tools the project needs
 
-- `signoff`, the project's sign-off command, which judges every row of
-  signoff/lithe.limits.toml over the corners. Its last line is the verdict, and only
-  SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-  signoff/pending, which is the list of what is not met or not built yet.
-- ngspice 45 with OSDI and the d_cosim code model for Icarus (ivlng), Icarus Verilog 13, the
-  IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), GNU make and Python 3 with the packages
-  of requirements.txt.
+- `signoff`, the project's sign-off command, which judges every row of the limits files over
+  the corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+  means that everything that failed is on signoff/pending, the list of what is not met or
+  not built yet.
+- ngspice 45 with OSDI and the d_cosim code model for Icarus (ivlng), Icarus Verilog 13,
+  Magic, netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), GNU make
+  and Python 3 with the packages of requirements.txt.
 
 ## A fresh machine
 
 ```
-bash .ci/run     # the main job: builds the RTL, prints signoff/pending, runs signoff run on every configuration, then the tests
-make test        # the tests alone: the sequencer's Icarus test and the measurement tests
+bash .ci/run     # the main job: builds the RTL and the hold core's layout, prints signoff/pending, runs signoff run on every configuration, then the tests
+make test        # the tests alone: the sequencer's Icarus test and the Python tests
 ```
 
-`make typ` runs the whole circuit at typical and prints the output error, the refresh step and
-the supply current; `make corners` runs the whole, startup, tm10, droop and tc benches at every
-corner, tc with its ten mismatch samples.
+`make typ` runs the whole circuit at typical and prints the trim search, each refresh as it
+is judged, the output error, the refresh step and the supply current. `make layout` draws the
+hold core, extracts it and runs DRC, LVS and the droop bench on it. `make corners` and
+`make crossings` run the longer sweeps and write doc/corners.rst.
 
 ## Layout of the repository
 
 - spice/: one block a file, hand-written SPICE subcircuits with the reason for each size.
 - rtl/: the sequencer (lithe_seq.sv) and its d_cosim wrapper.
-- benches/: ngspice decks and the command benches (whole, startup, tm10) with their
-  measurement code (measure.py).
-- signoff/: lithe.toml (benches and cells), lithe.limits.toml (the locked corners and rows),
+- layout/: the Magic script that draws lithe_hold, its run script and the plot of doc/lithe_hold.png.
+- benches/: ngspice decks and the command benches (whole, startup, tm10); benches/lithe/
+  holds their shared deck assembly, stimulus and measurement code.
+- model/: the noise arithmetic of the sampled output (the model is not complete yet).
+- signoff/: lithe.toml and lithe_hold.toml (benches and cells), their locked limits files, and
   pending.
-- tests/: the sequencer's Icarus test and the measurement tests.
-- doc/: design_review.rst, design_notes.rst, screen.rst (the rule of the droop screen).
+- sweeps/: the configurations of make corners and make crossings and the writer of
+  doc/corners.rst.
+- tests/: the sequencer's Icarus test, the Python tests and the planted faults.
+- doc/: design_review.rst, design_notes.rst, plan_change.rst, corners.rst, screen.rst (the
+  rule of the droop screen) and the drawn hold core.
