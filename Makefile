@@ -35,7 +35,7 @@ build/deps.stamp: requirements.txt
 # fixed-seed mismatch samples of the whole circuit at each corner and the tc bench's ten at
 # tt; the figures go into doc/corners.rst
 corners: deps rtl gds
-	-signoff sim sweeps/corners.toml whole startup tm10 droop tc -j 4 --out build/corners
+	-signoff sim sweeps/corners.toml whole startup tm10 droop tc -j 6 --out build/corners
 	$(PYTHON) sweeps/corners_doc.py corners
 
 # each block's shortest bench at the crossings of the specification's ranges, run once

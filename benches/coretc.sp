@@ -9,42 +9,42 @@ Bloop top 0 V=0.75*(1+tanh(1e5*(v(pa)-v(pb))))
 XRP1 top pa 0 rppd w=1u l=1583u
 XRP2 top pb 0 rppd w=1u l=1583u
 XRP3 pb pc 0 rppd w=1u l=210u
-XQP1 pa pa 0 0 npn13G2 Nx=1
-XQP2 pa pa 0 0 npn13G2 Nx=1
-XQP3 pa pa 0 0 npn13G2 Nx=1
-XQP4 pa pa 0 0 npn13G2 Nx=1
-XQP5 pc pc 0 0 npn13G2 Nx=1
-XQP6 pc pc 0 0 npn13G2 Nx=1
-XQP7 pc pc 0 0 npn13G2 Nx=1
-XQP8 pc pc 0 0 npn13G2 Nx=1
-XQP9 pc pc 0 0 npn13G2 Nx=1
-XQP10 pc pc 0 0 npn13G2 Nx=1
-XQP11 pc pc 0 0 npn13G2 Nx=1
-XQP12 pc pc 0 0 npn13G2 Nx=1
-XQP13 pc pc 0 0 npn13G2 Nx=1
-XQP14 pc pc 0 0 npn13G2 Nx=1
-XQP15 pc pc 0 0 npn13G2 Nx=1
-XQP16 pc pc 0 0 npn13G2 Nx=1
-XQP17 pc pc 0 0 npn13G2 Nx=1
-XQP18 pc pc 0 0 npn13G2 Nx=1
-XQP19 pc pc 0 0 npn13G2 Nx=1
-XQP20 pc pc 0 0 npn13G2 Nx=1
-XQP21 pc pc 0 0 npn13G2 Nx=1
-XQP22 pc pc 0 0 npn13G2 Nx=1
-XQP23 pc pc 0 0 npn13G2 Nx=1
-XQP24 pc pc 0 0 npn13G2 Nx=1
-XQP25 pc pc 0 0 npn13G2 Nx=1
-XQP26 pc pc 0 0 npn13G2 Nx=1
-XQP27 pc pc 0 0 npn13G2 Nx=1
-XQP28 pc pc 0 0 npn13G2 Nx=1
-XQP29 pc pc 0 0 npn13G2 Nx=1
-XQP30 pc pc 0 0 npn13G2 Nx=1
-XQP31 pc pc 0 0 npn13G2 Nx=1
-XQP32 pc pc 0 0 npn13G2 Nx=1
-XQP33 pc pc 0 0 npn13G2 Nx=1
-XQP34 pc pc 0 0 npn13G2 Nx=1
-XQP35 pc pc 0 0 npn13G2 Nx=1
-XQP36 pc pc 0 0 npn13G2 Nx=1
+XQP1 pa pa 0 0 npn13G2 Nx=1 selft=0
+XQP2 pa pa 0 0 npn13G2 Nx=1 selft=0
+XQP3 pa pa 0 0 npn13G2 Nx=1 selft=0
+XQP4 pa pa 0 0 npn13G2 Nx=1 selft=0
+XQP5 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP6 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP7 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP8 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP9 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP10 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP11 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP12 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP13 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP14 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP15 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP16 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP17 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP18 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP19 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP20 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP21 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP22 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP23 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP24 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP25 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP26 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP27 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP28 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP29 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP30 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP31 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP32 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP33 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP34 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP35 pc pc 0 0 npn13G2 Nx=1 selft=0
+XQP36 pc pc 0 0 npn13G2 Nx=1 selft=0
 
 * the cell at code 32 with its own amplifier and bias
 Vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 LITHE sequencer through the level shifters
 
+.param ground=0
 .include $ROOT/benches/lithe/seq_driver.sp
 .model lithe_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lithe_seq.vvp"]
 

@@ -159,8 +159,8 @@ Droop was integration error (R12).
    nothing, while the S2 devices themselves carried about 1 fA. The droop testbench now puts
    its ground at the held level (VSS at -1.2 V, the core's source at 0 V), so HOLD floats near
    0 V. It runs each hold three times (gear at 20 and 10 us, trap at 20 us) and prints how far
-   the figure moves. At 70 C, on the schematic without wire loads (the extracted figures are
-   in doc/corners.rst), ``signoff sim signoff/lithe.toml droop`` gave:
+   the figure moves. At 70 C, on the schematic without wire loads,
+   ``signoff sim signoff/lithe.toml droop --schematic`` gave:
 
    ========== ========= ========== ============ ==========
    Corner     droop     pedestal   half step    trap
@@ -170,19 +170,33 @@ Droop was integration error (R12).
    fast_hot   9.53 uV   -8.45 uV   0.0001 uV    0.132 uV
    ========== ========= ========== ============ ==========
 
+   On the extracted hold core (``signoff run signoff/lithe.toml``, build/signoff/lithe):
+
+   ========== ========= ========== ============ ==========
+   Corner     droop     pedestal   half step    trap
+   ========== ========= ========== ============ ==========
+   tt         5.71 uV   +6.65 uV   0.001 uV     0.34 uV
+   slow_cold  7.08 uV   +8.00 uV   0.006 uV     0.24 uV
+   fast_hot   0.32 uV   +1.33 uV   0.0004 uV    0.03 uV
+   ========== ========= ========== ============ ==========
+
    The droop is now the pedestal with about 1 fA of junction leakage, as the plan expected
    from the kit's models. The 94 fA found earlier at fast_hot with VBGF at 0 V was the same
    resolution error, not a device.
 
 Whole bench drift.
-   The whole-circuit benches still run with their ground at VSS, and HOLD falls about 100 uV
-   over each hold there for the same numerical reason. We tried the held-level ground there
-   too, but the operating point at EN low then fails: gmin stepping pulls every node towards a
-   node 0 that sits 1.2 V above VSS, and the npn13G2 self-heating model returns NaN. rshunt of
-   1e12 or 1e13 Ohm let it converge and 1e14 did not, which is too narrow to trust. The drift
-   therefore stays in the whole, startup and tm10 figures, where it can only enlarge them: it
-   is about 0.1 mV of the tt refresh step and about 19 uV of each tm10 case at tt, which
-   judges HOLD 5 ms after the last refresh.
+   The whole-circuit benches first kept their ground at VSS, and HOLD fell about 100 uV over
+   each hold at tt for the same numerical reason. In make corners three of five fast_hot
+   mismatch samples fell by 18 mV a hold and missed the function and refresh_step rows. A
+   ``show`` of every device at 12 ms found no device carrying more than 3 fA into HOLD, while
+   the sixteen cap_cmim capacitors each reported 1.4 pA and their 55 mOhm series resistors
+   0.22 pA, so the charge was lost at the inner nodes, not in a device. The fall held at half
+   the step, with trap and at reltol 1e-6. The held-level ground first failed there, because
+   gmin stepping towards a node 0 at 1.2 V above VSS met the npn13G2 self-heating NaN. With
+   self-heating off (below) the whole, startup and tm10 benches now put node 0 at the held
+   level as the droop bench does, and the bridges of the sequencer take their levels against
+   it. The same five fast_hot samples then stepped by 0.023 to 0.025 mV and stayed within
+   2.2 mV of 1.200 V.
 
 Refresh kick from the core's bias (R14).
    At every BG_EN edge GUARD moved by 14 mV and VOUT by +0.43 and -0.46 mV. While the core was
@@ -191,7 +205,7 @@ Refresh kick from the core's bias (R14).
    and lithe_guard and lithe_buffer share NBIAS. The core now steers IB into a dummy diode
    while it is off, so IB stays near VDD - 0.8 V. At tt the kick at VOUT fell to +58 and
    -72 uV within 15 us, the refresh step from 0.61 to 0.13 mV (about 0.1 mV of it the drift
-   above) and the supply current rose from 2.93 to 3.02 uA
+   above, before the bench's ground moved) and the supply current rose from 2.93 to 3.02 uA
    (``signoff sim signoff/lithe.toml whole --corner tt``).
 
 Trim search lines split by ngspice's notes.
@@ -268,9 +282,22 @@ Noise estimate (R13).
    first plot, which add up exactly.
 
 bgloop operating point at slow_cold.
-   With the larger diode array, gmin stepping hit the npn13G2 self-heating NaN at zero current
-   at slow_cold, and the transient operating point that took over left every copy of the core
-   off (VBG 0.36 V, 1.5 uA). Nodesets near the running point on VBG, top, a, b and c fixed it.
+   The loop testbench held four copies of the core, bias and mux in one deck. With the larger
+   diode array, gmin stepping hit the npn13G2 self-heating NaN at slow_cold, and the transient
+   operating point that took over left every copy of the core off (VBG 0.36 V, 1.5 uA).
+   Nodesets near the running point helped until self-heating was turned off, after which the
+   four-copy deck again had no operating point at slow_cold while one copy converged at once.
+   The testbench now holds one copy and runs its four AC analyses in turn, switching the
+   injections and the mux between them. It gives the same margins as the four copies to
+   0.001 degree at tt and fast_hot.
+
+npn13G2 self-heating in the off state.
+   In make corners, three of five fast_hot mismatch samples of the whole bench stopped at the
+   first operating point, with EN low: the npn13G2 self-heating model returned NaN at the zero
+   current of the off core ("temperature limiting function received NaN"), and gmin stepping,
+   source stepping and a start with uic all failed on Q1. The diodes now run with
+   self-heating off (selft=0). At 0.25 uA a unit warms by about 2 mK (Rth 11 kK/W), which is a
+   few uV at VBG and is trimmed out with the rest.
 
 Core bias through the cascode.
    The cascode on the core's bias output puts XMBG at 0.15 to 0.19 V of drain voltage against

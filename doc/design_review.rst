@@ -131,7 +131,7 @@ or run that covers it and says whether it exists yet.
      - serious
      - Rs of 6 MOhm halves the white-noise bandwidth, and the core's input pair grows to
        4500 um2.
-     - The corenoise and bufnoise runs at every corner, 26.9, 25.4 and 29.3 uV (design runs,
+     - The corenoise run at every corner, 26.9, 25.4 and 29.3 uV (design runs,
        exist). The model's noise row is not built yet (pending).
    * - R14
      - VOUT moved by 0.4 mV and GUARD by 14 mV at every BG_EN edge, which set the refresh step.

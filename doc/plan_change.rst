@@ -4,7 +4,9 @@ Plan change after the first circuit
 The first whole circuit met its rows on the schematic, but three of its figures did not stand
 for what they claimed. This page states what changes in the plan, with the numbers behind
 each change. The refresh sequence, the modes and Ch (16 cap_cmim units, 40 pF) stay as they
-were. Everything not named here is unchanged.
+were. Everything not named here is unchanged. The change was reviewed before it was built
+(X3 to X7 in doc/design_review.rst), and the points below already carry those fixes. The
+figures of the built design are in doc/design_notes.rst.
 
 Trim range against the diode mismatch
 -------------------------------------
@@ -29,11 +31,16 @@ Changes:
   no m=), placed as one 6 by 6 common-centroid array. The area sigma of the Q1 group falls to
   5 % and of the Q2 group to 1.8 %, so the diode part of the VBG spread falls to about 12 mV
   sigma, and with the MOS and rppd parts (3.0 and 1.7 mV) to about 12.5 mV.
-- TRIM widens from 5 to 6 bits, TRIM[5:0], with the same LSB of about 2.5 mV at VBG. Each
-  upper branch resistor R2 gets one more binary segment (32 LSB). The 64 codes span about
-  -80 mV to +77 mV around code 32, the new middle code. Four sigma of the spread is 50 mV, and
-  the nominal code moves by up to 4 codes (10 mV) between the corners, so 4 sigma fits on
-  each side at every corner with about 20 mV to spare.
+- The 4:32 array runs Q1 at a quarter of its former current density, so VBE1 falls by about
+  36 mV. The fixed part of R2 grows to bring code 32 back to 1.200 V at tt, set from a coretc
+  run of the new array.
+- TRIM widens from 5 to 6 bits, TRIM[5:0], with an LSB of 2.4 mV at VBG. Each upper branch
+  resistor R2 gets one more binary segment (32 LSB). Every segment is lengthened by its
+  switch's on-resistance less its contacts, so the carries step by one LSB, and the segments
+  are 2 um wide so that a mismatch between the two halves of a segment moves a carry less.
+  The 64 codes span about -77 mV to +75 mV around code 32, the new middle code. Four sigma of
+  the spread is 50 to 64 mV, and the nominal code moves by up to 3 codes between the
+  corners.
 - The sequencer passes TRIM[5:0] through as before, so it gives 13 complementary pairs (26
   lines) to 13 level shifters. The d_cosim wrapper has 10 inputs and 26 outputs.
 - The trim search of the whole and tc benches runs over 64 codes.
@@ -65,8 +72,7 @@ Changes:
   4.2 tau, so the previous sample keeps a weight of exp(-4.2) = 1.5 % in the new one. In START
   S2 is closed from EN until cycle 3 of START, at least 4 ms, or 17 tau, so the first sample
   settles fully. With wcs rppd (+15 %) tau is 280 us and the weight 2.8 %.
-- The amplifier's input pair and mirror are resized for lower white and flicker noise within
-  the core's current budget. The in-band estimate must be at most 30 uV at every corner, with
+- The amplifier's input pair grows by a quarter, to 4500 um2, for lower flicker noise. The in-band estimate must be at most 30 uV at every corner, with
   the buffer's own noise included.
 
 Refresh disturbance at BG_EN
@@ -76,11 +82,13 @@ When BG_EN rises, the core's bias input IB_BG jumps from 0 V (where the lithe_bi
 transistor sat in triode) to about VDD - 0.8 V, and its drain-gate capacitance kicks NBIAS,
 which lithe_guard and lithe_buffer share. GUARD moves by 14 mV and VOUT by 0.4 mV. While the
 core is off, its bias current is now steered into a dummy diode-connected pMOS of the same
-size as the core's own bias diode, so IB_BG stays near VDD - 0.8 V at all times. This costs
-100 nA for 29 of 33 ms, 88 nA on average.
+size as the core's own bias diode, so IB_BG stays between VDD - 0.8 V and VDD. This costs
+100 nA for 29 of 33 ms, 88 nA on average. Because IB_BG still swings by up to 0.8 V when the
+core's own diode, held at VDD while off, takes over, the lithe_bias output that feeds the
+core is cascoded too, from a 25 nA bias branch.
 
-Current budget at 3.0 V, 27 C, typical: 3.14 uA as planned, plus 0.09 uA for the steered bias,
-is 3.23 uA against 4.5 uA.
+Current budget at 3.0 V, 27 C, typical: 3.14 uA as planned, plus 0.09 uA for the steered bias
+and 0.03 uA for the cascode bias, is 3.26 uA against 4.5 uA.
 
 Droop measurement
 -----------------

@@ -17,42 +17,45 @@ XMPBSD IB EN pbd VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * Every unit is its own instance, since the kit draws the emitter area of each one
 * separately and only repeated units average it. The 36 units form one 6 by 6
 * common-centroid array.
-XQA1 a a VSS VSS npn13G2 Nx=1
-XQA2 a a VSS VSS npn13G2 Nx=1
-XQA3 a a VSS VSS npn13G2 Nx=1
-XQA4 a a VSS VSS npn13G2 Nx=1
-XQB1 c c VSS VSS npn13G2 Nx=1
-XQB2 c c VSS VSS npn13G2 Nx=1
-XQB3 c c VSS VSS npn13G2 Nx=1
-XQB4 c c VSS VSS npn13G2 Nx=1
-XQB5 c c VSS VSS npn13G2 Nx=1
-XQB6 c c VSS VSS npn13G2 Nx=1
-XQB7 c c VSS VSS npn13G2 Nx=1
-XQB8 c c VSS VSS npn13G2 Nx=1
-XQB9 c c VSS VSS npn13G2 Nx=1
-XQB10 c c VSS VSS npn13G2 Nx=1
-XQB11 c c VSS VSS npn13G2 Nx=1
-XQB12 c c VSS VSS npn13G2 Nx=1
-XQB13 c c VSS VSS npn13G2 Nx=1
-XQB14 c c VSS VSS npn13G2 Nx=1
-XQB15 c c VSS VSS npn13G2 Nx=1
-XQB16 c c VSS VSS npn13G2 Nx=1
-XQB17 c c VSS VSS npn13G2 Nx=1
-XQB18 c c VSS VSS npn13G2 Nx=1
-XQB19 c c VSS VSS npn13G2 Nx=1
-XQB20 c c VSS VSS npn13G2 Nx=1
-XQB21 c c VSS VSS npn13G2 Nx=1
-XQB22 c c VSS VSS npn13G2 Nx=1
-XQB23 c c VSS VSS npn13G2 Nx=1
-XQB24 c c VSS VSS npn13G2 Nx=1
-XQB25 c c VSS VSS npn13G2 Nx=1
-XQB26 c c VSS VSS npn13G2 Nx=1
-XQB27 c c VSS VSS npn13G2 Nx=1
-XQB28 c c VSS VSS npn13G2 Nx=1
-XQB29 c c VSS VSS npn13G2 Nx=1
-XQB30 c c VSS VSS npn13G2 Nx=1
-XQB31 c c VSS VSS npn13G2 Nx=1
-XQB32 c c VSS VSS npn13G2 Nx=1
+* Self-heating is off (selft=0). A unit warms by about 2 mK at 0.25 uA, worth a few uV at
+* VBG, while the model's self-heating returns NaN at the zero current of the off state and
+* stops the operating point of whole-circuit runs in some mismatch samples.
+XQA1 a a VSS VSS npn13G2 Nx=1 selft=0
+XQA2 a a VSS VSS npn13G2 Nx=1 selft=0
+XQA3 a a VSS VSS npn13G2 Nx=1 selft=0
+XQA4 a a VSS VSS npn13G2 Nx=1 selft=0
+XQB1 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB2 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB3 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB4 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB5 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB6 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB7 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB8 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB9 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB10 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB11 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB12 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB13 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB14 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB15 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB16 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB17 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB18 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB19 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB20 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB21 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB22 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB23 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB24 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB25 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB26 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB27 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB28 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB29 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB30 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB31 c c VSS VSS npn13G2 Nx=1 selft=0
+XQB32 c c VSS VSS npn13G2 Nx=1 selft=0
 XR1 b c VSS rppd w=1u l=210u $ dVBE/R1 sets 1 uA a branch
 XR2A top ta5 VSS rppd w=1u l=287.5u $ fixed part of R2, 1.200 V at code 32
 XR2B top tb5 VSS rppd w=1u l=287.5u

@@ -2,6 +2,8 @@
 * The deck that includes this file defines the d_cosim model lithe_seq_rtl, since only the deck
 * knows the project root, for example
 * .model lithe_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lithe_seq.vvp"]
+* It also sets .param ground, the level of node 0 above VSS, since the bridges' levels are
+* taken against node 0.
 
 .subckt lithe_seq_drv VDDL VSS CLK EN TM0 TM1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + BGEN BGENB S1 S1B S2 S2B G GB SEL1 SEL1B SEL2 SEL2B EN_OUT EN_OUTB
@@ -13,7 +15,7 @@
 * count as an extra edge.
 ASAMPLE [CLK EN TM0 TM1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5]
 + [CLK_D EN_D TM0_D TM1_D TRIM0_D TRIM1_D TRIM2_D TRIM3_D TRIM4_D TRIM5_D] seq_adc
-.model seq_adc adc_bridge in_low={vddl/2} in_high={vddl/2}
+.model seq_adc adc_bridge in_low={vddl/2 - ground} in_high={vddl/2 - ground}
 
 * Sequencer
 ASEQ [CLK_D EN_D TM0_D TM1_D TRIM0_D TRIM1_D TRIM2_D TRIM3_D TRIM4_D TRIM5_D]
@@ -26,7 +28,7 @@ ADRIVE [BGEN_Q BGENB_Q S1_Q S1B_Q S2_Q S2B_Q G_Q GB_Q SEL1_Q SEL1B_Q SEL2_Q SEL2
 + T0_Q TB0_Q T1_Q TB1_Q T2_Q TB2_Q T3_Q TB3_Q T4_Q TB4_Q T5_Q TB5_Q]
 + [BGEN_A BGENB_A S1_A S1B_A S2_A S2B_A G_A GB_A SEL1_A SEL1B_A SEL2_A SEL2B_A EN_A ENB_A
 + T0_A TB0_A T1_A TB1_A T2_A TB2_A T3_A TB3_A T4_A TB4_A T5_A TB5_A] seq_dac
-.model seq_dac dac_bridge out_low=0 out_high={vddl} t_rise=20n t_fall=20n
+.model seq_dac dac_bridge out_low={-ground} out_high={vddl - ground} t_rise=20n t_fall=20n
 
 * Line buffers
 XB1 BGEN BGEN_A VDDL VSS sg13g2_buf_1

@@ -14,16 +14,22 @@ VECTORS = ["v(vout)", "i(vdd)", "v(xdut.h_bgen)", "v(xdut.h_s1)", "v(xdut.h_s2)"
 # TM=01 state of the control lines, as the sequencer holds it
 TRIM_STATE = {"bgen": 1, "s1": 1, "s2": 1, "g": 0, "sel1": 0, "sel2": 1, "en": 1}
 
-DUT = "XDUT vdd 0 vout atest " + " ".join(control_ports()) + " lithe_analog"
-SUPPLIES = "Vdd vdd 0 {vdd}\nVddl vddl 0 {vddl}\n"
-LOADS = "Cload vout 0 200p\nCpad atest 0 1p\n"
+# Node 0 of the whole-circuit decks sits at the held level, GROUND above VSS, so HOLD floats
+# near 0 V. Each cap_cmim has a 55 mOhm series resistor to an inner node, and at 1.2 V the
+# resolution of those node voltages drains a floating 40 pF node by 0.1 to 20 mV a hold.
+GROUND = 1.2
+
+DUT = "XDUT vdd vss vout atest " + " ".join(control_ports()) + " lithe_analog"
+SUPPLIES = (f".param ground={GROUND}\nVss vss 0 {-GROUND}\n"
+            "Vdd vdd vss {vdd}\nVddl vddl vss {vddl}\n")
+LOADS = "Cload vout vss 200p\nCpad atest vss 1p\n"
 # ATEST with a tester on it: 10 pF and an input that draws under 5 nA
-TESTER = LOADS + "Ctester atest 0 10p\nRtester atest 0 1G\n"
+TESTER = LOADS + "Ctester atest vss 10p\nRtester atest vss 1G\n"
 
 
 def driven(name, level):
     """A static VDDL-level line through 1 kOhm."""
-    return f"V{name} {name}_s 0 dc {level}\nR{name} {name}_s {name} 1k\n"
+    return f"V{name} {name}_s vss dc {level}\nR{name} {name}_s {name} 1k\n"
 
 
 TRIM_BITS = 6
@@ -52,7 +58,8 @@ def trim_search(corner):
         for bit, value in enumerate(bits(code)):
             body += f"alter @vtrim{bit}[dc] = {corner.vddl * value}\n"
             body += f"alter @vtrimb{bit}[dc] = {corner.vddl * (1 - value)}\n"
-        body += ("op\nlet vo = v(vout)\nlet vb = v(xdut.vbg)\nlet idd = -i(vdd)\n"
+        body += (f"op\nlet vo = v(vout) + {GROUND}\nlet vb = v(xdut.vbg) + {GROUND}\n"
+                 "let idd = -i(vdd)\n"
                  f'echo "trim {code} $&vo $&vb $&idd"\n')
     body += "quit\n.endc\n"
     log = corner.run("trim", corner.deck("trim search at 27 C", body, temp=27))
@@ -80,10 +87,10 @@ def run_body(corner, code, enable, stop, data, modes=((0.0, 0),), loads=LOADS):
     """Sequencer and analog part from EN, saving SAVED into data. modes lists (time, TM)
     steps, each taken with a 100 ns edge."""
     body = SUPPLIES + loads + driver() + "\n" + DUT + "\n"
-    body += ("XSEQ vddl 0 clk en tm0 tm1 trim0 trim1 trim2 trim3 trim4 trim5 "
+    body += ("XSEQ vddl vss clk en tm0 tm1 trim0 trim1 trim2 trim3 trim4 trim5 "
              + " ".join(control_ports()) + " lithe_seq_drv\n")
-    body += "Vclk clk_s 0 pulse(0 {vddl} 0.5m 100n 100n 0.4999m 1m)\nRclk clk_s clk 1k\n"
-    body += f"Ven en_s 0 pwl(0 0 {enable} 0 {enable + 100e-9} {{vddl}})\nRen en_s en 1k\n"
+    body += "Vclk clk_s vss pulse(0 {vddl} 0.5m 100n 100n 0.4999m 1m)\nRclk clk_s clk 1k\n"
+    body += f"Ven en_s vss pwl(0 0 {enable} 0 {enable + 100e-9} {{vddl}})\nRen en_s en 1k\n"
     for bit in range(2):
         points = []
         for when, mode in modes:
@@ -91,9 +98,9 @@ def run_body(corner, code, enable, stop, data, modes=((0.0, 0),), loads=LOADS):
             if points:
                 points.append(f"{when} {points[-1].split()[1]}")
             points.append(f"{when + 100e-9 if points else 0} {level}")
-        body += f"Vtm{bit} tm{bit}_s 0 pwl({' '.join(points)})\nRtm{bit} tm{bit}_s tm{bit} 1k\n"
+        body += f"Vtm{bit} tm{bit}_s vss pwl({' '.join(points)})\nRtm{bit} tm{bit}_s tm{bit} 1k\n"
     for bit, value in enumerate(bits(code)):
-        body += f"Vtrim{bit} trim{bit}_s 0 dc {corner.vddl * value}\nRtrim{bit} trim{bit}_s trim{bit} 1k\n"
+        body += f"Vtrim{bit} trim{bit}_s vss dc {corner.vddl * value}\nRtrim{bit} trim{bit}_s trim{bit} 1k\n"
     body += ".control\nset num_threads=1\n"
     body += "save " + " ".join(VECTORS) + "\n"
     body += f"tran 10u {stop} 0 10u\n"
@@ -110,12 +117,17 @@ def trimmed(corner):
 
 
 def simulate(corner, name, title, code, enable, stop, modes=((0.0, 0),), loads=LOADS):
-    """One run from EN (see run_body), saved as NAME.dat, read back as named vectors."""
+    """One run from EN (see run_body), saved as NAME.dat, read back as named vectors with
+    their voltages against VSS."""
     data = f"{name}.dat"
     print(f"{name}: {stop * 1e3:.1f} ms from EN at {corner.name}")
     corner.run(name, corner.deck(title, run_body(corner, code, enable=enable, stop=stop,
                                                  data=data, modes=modes, loads=loads)))
-    return read_wrdata(corner.folder / data, SAVED)
+    wave = read_wrdata(corner.folder / data, SAVED)
+    for name in SAVED:
+        if name != "ivdd":
+            wave[name] = wave[name] + GROUND
+    return wave
 
 
 def print_events(wave, half, starts):

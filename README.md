@@ -96,33 +96,33 @@ PASS is signed off.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| function_typ, function: VOUT error after trim (whole) | 3 mV at tt, 12 mV | 0.16 mV | 1.04 mV | 0.58 mV | met |
+| function_typ, function: VOUT error after trim (whole) | 3 mV at tt, 12 mV | 0.06 mV | 1.04 mV | 0.63 mV | met |
 | supply_current: average cell current (whole) | 4.5 uA at tt | 2.99 uA | | | met |
-| refresh_step: VOUT step at a refresh (whole) | 2 mV | 0.10 mV | 0.02 mV | 0.11 mV | met |
+| refresh_step: VOUT step at a refresh (whole) | 2 mV | 0.011 mV | 0.013 mV | 0.024 mV | met |
 | trim code found at 27 C (whole) | | 32 | 29 | 34 | |
-| settle: VOUT within 1 mV from EN (startup) | 5 ms | 1.74 ms | 2.10 ms | 1.42 ms | met |
+| settle: VOUT within 1 mV from EN (startup) | 5 ms | 1.74 ms | 2.09 ms | 1.42 ms | met |
 | droop: 32 ms hold at 70 C, extracted core (droop) | 500 uV | 5.7 uV | 7.1 uV | 0.3 uV | met |
 | droop_stretch | 150 uV | 5.7 uV | 7.1 uV | 0.3 uV | met (stretch) |
-| tc: box TC after one trim at 27 C (tc) | 100 ppm/C | 4.9 ppm/C | 7.2 ppm/C | 3.5 ppm/C | met |
-| tc_mismatch: worst of 10 samples at tt (tc) | 100 ppm/C | 9.4 ppm/C | | | met |
-| tc_stretch | 40 ppm/C at tt | 4.9 ppm/C | | | met (stretch) |
+| tc: box TC after one trim at 27 C (tc) | 100 ppm/C | 5.4 ppm/C | 7.8 ppm/C | 3.5 ppm/C | met |
+| tc_mismatch: worst of 10 samples at tt (tc) | 100 ppm/C | 9.9 ppm/C | | | met |
+| tc_stretch | 40 ppm/C at tt | 5.4 ppm/C | | | met (stretch) |
 | phase_margin, worst of 20, 63, 200 pF (pm) | 55 deg | 68.0 deg | 70.8 deg | 65.0 deg | met |
 | bandgap_pm (bgloop) | 55 deg | 66.1 deg | 69.0 deg | 62.3 deg | met |
 | guard_pm (guardloop) | 55 deg | 90.2 deg | 90.2 deg | 90.1 deg | met |
-| bandgap_start (bgstart) | 1 ms | 0.059 ms | 0.070 ms | 0.045 ms | met |
+| bandgap_start (bgstart) | 1 ms | 0.059 ms | 0.069 ms | 0.045 ms | met |
 | bias_start (biasstart) | 1 ms | 0.002 ms | 0.002 ms | 0.002 ms | met |
-| tm10_hold_shift, the project's own row (tm10) | 100 uV | 31.3 uV | 5.8 uV | 22.8 uV | met |
+| tm10_hold_shift, the project's own row (tm10) | 100 uV | 3.4 uV | 2.6 uV | 6.1 uV | met |
 | noise, 0.1 to 10 Hz (model) | 40 uV | | | | not built |
 | model_droop (model) | 1 | | | | not built |
 | logic_bench, logic_reset (logic) | 0 | | | | not built |
 | flow_slack, flow_route (flow) | 0 ns, 0 | | | | not built |
 
-The noise row waits for the model bench. Until then the corenoise and bufnoise design runs
+The noise row waits for the model bench. Until then the corenoise design run
 give a hand estimate of 26.9, 25.4 and 29.3 uV at tt, slow_cold and fast_hot (schematic, see
 doc/design_notes.rst). `signoff run signoff/lithe_hold.toml` judges the drawn core alone: zero
 DRC errors, an LVS match and the droop row on its extracted netlist, with SIGNOFF PASS. The
-whole-circuit benches keep their ground at VSS, where HOLD drifts by about 0.1 mV over a hold
-for numerical reasons, so their refresh step and tm10 figures carry that drift
+droop, whole, startup and tm10 benches put their ground at the held level, because a floating
+40 pF node at 1.2 V drifts in ngspice by 0.1 to 20 mV a hold for numerical reasons
 (doc/design_notes.rst). The longer sweeps are in doc/corners.rst.
 
 ## Tools the project needs
