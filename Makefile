@@ -3,15 +3,21 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl gds typ corners crossings test signoff pending clean
+.PHONY: all deps rtl gds flow typ corners crossings model screen plots test signoff pending clean
 
-all: rtl gds
+all: rtl gds flow
 
 rtl: build/rtl/lithe_seq.vvp
 
 build/rtl/lithe_seq.vvp: rtl/lithe_seq_cosim.sv rtl/lithe_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/lithe_seq_cosim.sv rtl/lithe_seq.sv
+
+# sequencer through the kit's OpenROAD flow into build/flow, timed at slow and fast
+flow: build/flow/timing_fast.rpt
+
+build/flow/timing_fast.rpt: rtl/lithe_seq.sv $(wildcard flow/*)
+	sh flow/run.sh || { rm -f $@; exit 1; }
 
 # whole circuit at typical: output error, refresh step, supply current
 # signoff prints its figures at the end, so the bench's own log is followed meanwhile.
@@ -44,6 +50,25 @@ crossings: deps rtl gds
 	-signoff sim sweeps/crossings.toml biasstart bgstart bgloop pm guardloop droop seqtest tc \
 		--corner $(CROSSINGS) -j 4 --out build/crossings
 	$(PYTHON) sweeps/corners_doc.py crossings
+
+# the model at every corner beside the whole bench's figures
+model: deps rtl gds
+	signoff sim signoff/lithe.toml model whole -j 6 --out build/model
+	$(PYTHON) model/table.py build/model
+
+# datasheet plots in doc/plots, each from its bench runs in build/plots
+plots: deps rtl gds
+	signoff sim signoff/lithe.toml tc --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/plots/tc
+	signoff sim signoff/lithe.toml pm whole model --corner tt -j 2 --out build/plots/tt
+	$(PYTHON) doc/plots/vout_temperature.py build/plots/tc
+	$(PYTHON) doc/plots/refresh.py build/plots/tt
+	$(PYTHON) doc/plots/buffer_loop.py build/plots/tt
+	$(PYTHON) doc/plots/noise_spectrum.py build/plots/tt
+
+# the production droop screen: make screen START=a.csv END=b.csv
+screen:
+	@test -n "$(START)" -a -n "$(END)" || { echo "usage: make screen START=a.csv END=b.csv"; exit 2; }
+	$(PYTHON) -m screen $(START) $(END)
 
 test: deps rtl
 	sh tests/rtl/run.sh

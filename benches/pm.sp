@@ -46,6 +46,8 @@ let h = v(vout)/v(hold)
 let t = h/(1 - h)
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
+set wr_singlescale
+wrdata loop_gain.txt db(t) tph
 let ugf = 0
 meas ac ugf when tmag=1 fall=1
 meas ac phugf find tph at=ugf

@@ -103,6 +103,7 @@ set largest = "$&largest_step_mv"
 * the sweep at the chosen code
 alter vcode dc = $chosen
 dc temp 0 70 5
+wrdata vout_temperature.txt v(vout)
 let top = vecmax(v(vout))
 let bottom = vecmin(v(vout))
 let tc = (top - bottom) / ($vnominal * 70) * 1e6

@@ -347,3 +347,63 @@ Planted S2 fault on a drawn core.
    netlist, so a patch of the schematic alone no longer reached the simulation (51 uV at tt
    against 418 mV before). The planted fault now wires S2's pMOS gate to S2 in the schematic
    and in the drawing alike, so LVS still matches and the extracted core carries the fault.
+
+Model
+-----
+
+Leakage and pedestal with the hold at node 0.
+   The model takes the leakage into HOLD from a source that holds HOLD at node 0, with VSS at
+   -1.2 V, so the source's current resolves femtoamps where at 1.2 V it read anything from
+   -71 to +87 fA. The pedestal charge is the integral of that source's current across S2's
+   opening less the leakage over the same time, and Ch comes from an AC run at 1 kHz of the
+   same circuit. At 70 C the three give 5.6, 7.0 and 0.13 uV of droop at tt, slow_cold and
+   fast_hot against 5.7, 7.1 and 0.32 uV from the extracted droop bench, an agreement figure of
+   at most 0.01 (``signoff sim signoff/lithe.toml model``).
+
+kT/C counted once.
+   The HOLD spectrum of .noise already holds Rs's thermal noise, which through Rs and Ch is
+   the kT/C of the hold. The model takes Rs's own share of the spectrum out, folds the rest,
+   and adds kT/C of the measured Ch at the corner's temperature with the share of a held white
+   sequence that falls from 0.1 to 10 Hz (0.75 in rms). Rs comes from the low-frequency end of
+   its own share, 4kT Rs, and the folding runs out to ten times the Rs Ch corner.
+
+Sequencer
+---------
+
+TM=01 after TM=10 left GUARD on ATEST.
+   The randomised logic bench found that TM=01 taken in cycle 0, 1 or 2 of a TM=10 refresh,
+   or at cycle 2 of a precharge refresh, parked the sequencer in the trim state with SEL1
+   closed and SEL2 held open by its interlock, so ATEST carried GUARD instead of VBG. The trim
+   state now clears the hand-over of ATEST to GUARD, so SEL1 opens at that falling edge and
+   SEL2 closes half a cycle later. The first failure was seed 1 at 836.25 ms.
+
+Icarus limits in the logic bench.
+   cover, bins and before are keywords, a ternary between string literals of different
+   lengths is refused, and automatic variables inside initial blocks are not accepted, so the
+   bench uses other names, a helper function and foreach loops. With EN low from time zero the
+   asynchronous resets see no edge in Icarus and the flops stay unknown until CLK, so power-up
+   is modelled as the inputs leaving X at 1 us. Comparisons sit 0.5 ns off the stimulus grid to
+   avoid races.
+
+A FATAL line read as a crash.
+   signoff read the bench's $fatal line as a crash and dropped its figures. benches/logic.py
+   leaves that report out of what it echoes and still checks the exit status against the
+   counts.
+
+Flow
+----
+
+Layout depended on the checkout folder.
+   Yosys kept source paths in the netlist, and they reordered synthesis, so a copy in another
+   folder gave another layout. SYNTH_REPEATABLE_BUILD is set.
+
+A slow route at the core edge.
+   On one netlist, detailed routing took 21 iterations (200 s) to clear a Metal3 spacing error
+   between the CLK pin and a via stack of the power ring, because the stock margin leaves 1 um
+   between the edge pins and the ring. CORE_MARGIN of 25 um routes the same netlist in three
+   iterations.
+
+Coarse times at a 1 ms period.
+   OpenSTA keeps times in single precision, so path times near 0.5 and 1 ms move in steps of
+   0.03 to 0.06 ns. Setup and recovery have hundreds of us of margin, and every hold and
+   removal check starts at time 0, so their figures are exact.

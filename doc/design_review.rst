@@ -59,7 +59,8 @@ or run that covers it and says whether it exists yet.
      - minor
      - The model folds the whole .noise spectrum out to ten times the Rs Ch corner. Rs is
        3 MOhm.
-     - Model tests with a pure 1/f input and with white noise (model not built yet, pending).
+     - Model tests in tests/test_noise.py with a pure 1/f input (a factor of 1.31 from 1 mHz)
+       and with white noise (equation 2.14 to 1 %), and the noise row (exist).
    * - R6
      - Trim switches in the PTAT resistor drift about 40 % in on-resistance from 0 to 70 C and
        cost 0.8 to 1.6 mV of TC band.
@@ -84,8 +85,9 @@ or run that covers it and says whether it exists yet.
      - minor
      - TM is taken only when two successive synchronised samples agree, and a refresh that has
        not reached cycle 2 runs on in the normal order.
-     - The sequencer's Icarus test in tests/rtl (exists, a first cut). The self-checking
-       logic bench row is not built yet (pending).
+     - The self-checking logic bench (tests/rtl, benches/logic.py) aims TM=01 for one and two
+       edges and 00 to 11 with bits 0, 1 and 2 edges apart at every cycle, and checks S1
+       against G every half cycle, for the logic_bench row (exists).
    * - R10
      - An nMOS input pair in lithe_guard leaves about 0.1 V of input headroom at slow_cold.
      - minor
@@ -99,7 +101,7 @@ or run that covers it and says whether it exists yet.
      - The screen is defined in doc/screen.rst: read hot (70 C) or scale by a stated leakage
        factor, two readings at fixed times inside one TM=10 hold, scaled to 32 ms, plus the
        pedestal allowance, against 500 uV.
-     - The screen and its tests (not built yet, pending).
+     - The screen (screen/, make screen) and tests/test_screen.py (exist).
    * - X2
      - TM=10 taken just after cycle 1 rising of a running refresh. The refresh runs on and
        SEL2 misses its precharge edge, yet SEL1 would still close at cycle 2 falling onto an
@@ -131,8 +133,8 @@ or run that covers it and says whether it exists yet.
      - serious
      - Rs of 6 MOhm halves the white-noise bandwidth, and the core's input pair grows to
        4500 um2.
-     - The corenoise run at every corner, 26.9, 25.4 and 29.3 uV (design runs,
-       exist). The model's noise row is not built yet (pending).
+     - The noise row of the model bench: 26.5, 25.0 and 28.8 uV at tt, slow_cold and fast_hot
+       (exists), and the Rs fault, caught by it.
    * - R14
      - VOUT moved by 0.4 mV and GUARD by 14 mV at every BG_EN edge, which set the refresh step.
      - minor

@@ -6,7 +6,12 @@ input spectrum S_in into
     S_h(f) = sinc^2(pi f Ts) * sum_n S_in(f - n / Ts)            (equation 2.13)
 
 with sinc(x) = sin(x) / x. Spectra here are one-sided, in V^2/Hz, so the sum runs over
-|f - n / Ts| for n from -N to N.
+|f - n / Ts| for n from -N to N. White noise of density S0 and bandwidth B comes out as
+2 B / fs S0 sinc^2 (equation 2.14), and a pure 1/f spectrum from 1 mHz gains a factor of about
+1.31 in rms from 0.1 to 10 Hz, because the images near each multiple of fs fold back too.
+
+The output estimate adds three parts as powers: the core's noise at HOLD through Rs and Ch,
+sampled and held, kT/C of Ch, sampled and held, and the buffer's own noise at VOUT.
 """
 import numpy as np
 
@@ -26,16 +31,19 @@ def spectrum_at(frequency, spectrum, at):
     """One-sided density at the frequencies at, interpolated in log-log between the points of
     the .noise run. Outside the run it is zero above and held flat below."""
     at = np.asarray(at, dtype=float)
-    inside = np.interp(np.log(np.maximum(at, frequency[0])), np.log(frequency), np.log(spectrum))
+    inside = np.interp(np.log(np.maximum(at, frequency[0])), np.log(frequency),
+                       np.log(np.maximum(spectrum, 1e-300)))
     return np.where(at > frequency[-1], 0.0, np.exp(inside))
 
 
-def held_spectrum(frequency, spectrum, period, band, aliases):
+def held_spectrum(frequency, spectrum, period, band, aliases, chunk=4000):
     """S_h at the frequencies band (equation 2.13), folding aliases images each side."""
     band = np.asarray(band, dtype=float)
     folded = np.zeros_like(band)
-    for n in range(-aliases, aliases + 1):
-        folded += spectrum_at(frequency, spectrum, np.abs(band - n / period))
+    for start in range(-aliases, aliases + 1, chunk):
+        images = np.arange(start, min(start + chunk, aliases + 1)) / period
+        folded += spectrum_at(frequency, spectrum,
+                              np.abs(band[:, None] - images[None, :])).sum(axis=1)
     return sinc_squared(band, period) * folded
 
 
@@ -63,6 +71,36 @@ def ktc_rms(capacitance, kelvin):
     return float(np.sqrt(BOLTZMANN * kelvin / capacitance))
 
 
+def held_white_share(period, low=0.1, high=10.0):
+    """Share of a held white sequence's variance that falls from low to high:
+    2 Ts times the integral of sinc^2(pi f Ts) over the band."""
+    grid = np.linspace(low, high, 4000)
+    return float(2 * period * np.trapezoid(sinc_squared(grid, period), grid))
+
+
+def output_estimate(hold, resistor, buffer, capacitance, kelvin, period, low=0.1, high=10.0):
+    """rms parts and total of the output noise from low to high.
+
+    hold is (frequency, V^2/Hz) at HOLD with S1 and S2 closed, resistor the share of that
+    spectrum that Rs makes (its kT/C part), and buffer the buffer's own spectrum at VOUT. The
+    filter corner comes from Rs, read from the resistor's spectrum at its lowest frequency, and
+    from Ch."""
+    frequency, spectrum = hold
+    check_spectrum(frequency, resistor)
+    resistance = resistor[0] / (4 * BOLTZMANN * kelvin)
+    corner = 1 / (2 * np.pi * resistance * capacitance)
+    core = np.maximum(np.asarray(spectrum) - np.asarray(resistor), 0.0)
+    parts = {
+        "core": sampled_rms(frequency, core, period, corner, low, high),
+        "ktc": ktc_rms(capacitance, kelvin) * np.sqrt(held_white_share(period, low, high)),
+        "buffer": in_band(*buffer, low, high),
+    }
+    parts["total"] = total(*parts.values())
+    parts["corner"] = corner
+    parts["resistance"] = resistance
+    return parts
+
+
 def in_band(frequency, spectrum, low=0.1, high=10.0):
     """rms of a continuous (not sampled) spectrum from low to high."""
     check_spectrum(frequency, spectrum)
@@ -84,14 +122,23 @@ def check_spectrum(frequency, spectrum):
                          "that do not rise")
 
 
-def read_spectrum(path):
-    """Frequency and one-sided V^2/Hz from an ngspice wrdata file of onoise_spectrum (V/rtHz)."""
+def read_spectra(path, columns=1):
+    """Frequency and one-sided V^2/Hz spectra from an ngspice wrdata file (wr_singlescale) of
+    columns noise densities in V/rtHz."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise NoiseError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != 2:
-        raise NoiseError(f"{path}: expected two columns, frequency and density")
-    frequency, density = data[:, 0], data[:, 1]
-    check_spectrum(frequency, density)
-    return frequency, density ** 2
+    if data.shape[1] != columns + 1:
+        raise NoiseError(f"{path}: expected {columns + 1} columns, frequency and densities")
+    frequency = data[:, 0]
+    spectra = [data[:, index] ** 2 for index in range(1, columns + 1)]
+    for spectrum in spectra:
+        check_spectrum(frequency, spectrum)
+    return frequency, spectra
+
+
+def read_spectrum(path):
+    """Frequency and one-sided V^2/Hz from an ngspice wrdata file of onoise_spectrum (V/rtHz)."""
+    frequency, (spectrum,) = read_spectra(path)
+    return frequency, spectrum

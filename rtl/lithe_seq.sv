@@ -116,6 +116,10 @@ module lithe_seq (
       next_guard_on_atest = atest_mode && guard_on_atest;
     end else if (cycle == 9'd1 && next_cycle == 9'd2 && precharge && atest_mode) begin
       next_guard_on_atest = 1'b1;
+    end else if (trim_mode && next_cycle == 9'd2) begin
+      // TM=01 taken within a refresh that had GUARD on ATEST would otherwise park with SEL1
+      // closed and SEL2 held open by the interlock. SEL1 opens at the falling edge instead.
+      next_guard_on_atest = 1'b0;
     end
   end
 

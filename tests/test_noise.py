@@ -64,3 +64,28 @@ def test_a_garbled_file_fails(tmp_path):
     garbled.write_text("frequency density\n1 2\n")
     with pytest.raises(noise.NoiseError):
         noise.read_spectrum(garbled)
+
+
+def test_a_pure_flicker_spectrum_folds_by_the_claimed_factor():
+    frequency = np.geomspace(1e-3, 1e5, 4000)
+    spectrum = 1e-12 / frequency
+    held = noise.sampled_rms(frequency, spectrum, PERIOD, corner=663.0)
+    assert held / noise.in_band(frequency, spectrum) == pytest.approx(1.31, rel=0.02)
+
+
+def test_held_white_noise_keeps_about_three_quarters_of_its_rms_in_band():
+    assert np.sqrt(noise.held_white_share(PERIOD)) == pytest.approx(0.75, abs=0.02)
+
+
+def test_the_estimate_splits_off_the_filter_resistor():
+    kelvin, capacitance, resistance = 300.0, 40e-12, 6e6
+    frequency = np.geomspace(1e-3, 1e8, 3000)
+    corner = 1 / (2 * np.pi * resistance * capacitance)
+    resistor = 4 * noise.BOLTZMANN * kelvin * resistance / (1 + (frequency / corner) ** 2)
+    buffer = (frequency, np.full_like(frequency, 1e-14))
+    parts = noise.output_estimate((frequency, resistor), resistor, buffer, capacitance, kelvin,
+                                  PERIOD)
+    assert parts["resistance"] == pytest.approx(resistance, rel=1e-6)
+    assert parts["core"] == pytest.approx(0.0, abs=1e-9)
+    assert parts["ktc"] == pytest.approx(10.2e-6 * 0.75, rel=0.03)
+    assert parts["buffer"] == pytest.approx(np.sqrt(1e-14 * 9.9), rel=0.01)

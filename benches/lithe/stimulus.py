@@ -50,8 +50,8 @@ def static_lines(state, code, vddl):
     return text
 
 
-def trim_search(corner):
-    """The code whose VOUT lies nearest 1.200 V at 27 C in the TM=01 state."""
+def trim_table(corner):
+    """VOUT of every trim code at 27 C in the TM=01 state, by code."""
     body = SUPPLIES + LOADS + DUT + "\n" + static_lines(TRIM_STATE, CODES // 2, corner.vddl)
     body += ".control\nset num_threads=1\n"
     for code in range(CODES):
@@ -71,6 +71,12 @@ def trim_search(corner):
         found[int(code)] = float(vout)
     if sorted(found) != list(range(CODES)):
         raise MeasureError(f"trim search printed {len(found)} of {CODES} codes")
+    return found
+
+
+def trim_search(corner):
+    """The code whose VOUT lies nearest 1.200 V at 27 C in the TM=01 state."""
+    found = trim_table(corner)
     return min(found, key=lambda code: abs(found[code] - 1.2))
 
 

@@ -1,0 +1,47 @@
+"""Known-answer tests of the droop model."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import droop  # noqa: E402
+
+CH = 40e-12
+
+
+def test_pedestal_alone():
+    assert droop.droop(2e-15, 0.0, CH) == pytest.approx(50e-6)
+
+
+def test_leakage_alone_over_32_ms():
+    assert droop.droop(0.0, -100e-15, CH) == pytest.approx(80e-6)
+
+
+def test_pedestal_and_leakage_add_with_their_signs():
+    assert droop.droop(2e-15, -100e-15, CH) == pytest.approx(30e-6)
+    assert droop.droop(-2e-15, -100e-15, CH) == pytest.approx(130e-6)
+
+
+def test_a_factor_of_two_in_ch_is_caught():
+    assert droop.droop(2e-15, 0.0, 2 * CH) == pytest.approx(25e-6)
+
+
+def test_a_swapped_hold_time_and_period_is_caught():
+    assert droop.droop(0.0, 100e-15, CH, hold_time=33e-3) != pytest.approx(80e-6, rel=0.01)
+
+
+def test_agreement_uses_the_larger_allowance():
+    assert droop.agreement(110e-6, 100e-6) == pytest.approx(10 / 30)
+    assert droop.agreement(15e-6, 5e-6) == pytest.approx(0.5)
+
+
+def test_agreement_is_symmetric_in_the_error():
+    assert droop.agreement(70e-6, 100e-6) == pytest.approx(droop.agreement(130e-6, 100e-6))
+
+
+def test_nonsense_inputs_fail():
+    with pytest.raises(droop.DroopError):
+        droop.droop(1e-15, 0.0, 0.0)
+    with pytest.raises(droop.DroopError):
+        droop.agreement(-1e-6, 5e-6)

@@ -9,8 +9,9 @@ sequencer on the 1.2 V always-on rail runs the refresh from a 1 kHz clock.
 Every analog block is a hand-written transistor circuit in spice/, the sequencer's RTL acts on
 it through ngspice's d_cosim under Icarus, and the hold core lithe_hold is drawn from the
 kit's device generators (layout/lithe_hold.tcl, doc/lithe_hold.png) and simulated from its
-extracted netlist. The Python model of errors and noise, the sequencer's own bench and flow,
-the droop screen and the datasheet are not built yet; signoff/pending lists them.
+extracted netlist. A Python model of noise and droop is checked against the transistors, the
+sequencer has a self-checking bench and goes through the kit's OpenROAD flow, and a production
+droop screen reads the hold on the tester. doc/datasheet.rst is the integrator's datasheet.
 
 ## Block diagram
 
@@ -90,7 +91,8 @@ slow MOS with fast passives and the reverse, and sf and fs at 3.6 V with VDDL at
 
 Figures from `signoff run signoff/lithe.toml` on this tree (build/signoff/lithe/spec, from a
 CI-like run before landing), with every block on the schematic except the hold core, which is
-simulated from its extracted layout. The tc_mismatch figure is the worst of ten fixed-seed
+simulated from its extracted layout. doc/datasheet.rst gives them as minimum, typical and
+maximum with the mismatch runs. The tc_mismatch figure is the worst of ten fixed-seed
 samples at tt. Each row is judged by signoff, whose last line is the verdict; only SIGNOFF
 PASS is signed off.
 
@@ -112,14 +114,14 @@ PASS is signed off.
 | bandgap_start (bgstart) | 1 ms | 0.059 ms | 0.069 ms | 0.045 ms | met |
 | bias_start (biasstart) | 1 ms | 0.002 ms | 0.002 ms | 0.002 ms | met |
 | tm10_hold_shift, the project's own row (tm10) | 100 uV | 3.4 uV | 2.6 uV | 6.1 uV | met |
-| noise, 0.1 to 10 Hz (model) | 40 uV | | | | not built |
-| model_droop (model) | 1 | | | | not built |
-| logic_bench, logic_reset (logic) | 0 | | | | not built |
-| flow_slack, flow_route (flow) | 0 ns, 0 | | | | not built |
+| noise, 0.1 to 10 Hz, estimate (model) | 40 uV | 26.5 uV | 25.0 uV | 28.8 uV | met |
+| model_droop: agreement with the extracted droop (model) | 1 | 0.005 | 0.003 | 0.010 | met |
+| logic_bench, logic_reset: failed checks, unknowns (logic) | 0, 0 | 0, 0 | | | met |
+| flow_slack, flow_route: slack, violations (flow) | 0 ns, 0 | 0.115 ns, 0 | | | met |
 
-The noise row waits for the model bench. Until then the corenoise design run
-give a hand estimate of 26.9, 25.4 and 29.3 uV at tt, slow_cold and fast_hot (schematic, see
-doc/design_notes.rst). `signoff run signoff/lithe_hold.toml` judges the drawn core alone: zero
+The model's figures are estimates from block runs (doc/datasheet.rst has the parts). The logic
+bench makes 18.4 million checks over eight seeds, and the flow times the routed sequencer at
+the slow and fast Liberty corners with a 5 % derate. `signoff run signoff/lithe_hold.toml` judges the drawn core alone: zero
 DRC errors, an LVS match and the droop row on its extracted netlist, with SIGNOFF PASS. The
 droop, whole, startup and tm10 benches put their ground at the held level, because a floating
 40 pF node at 1.2 V drifts in ngspice by 0.1 to 20 mV a hold for numerical reasons
@@ -132,33 +134,40 @@ droop, whole, startup and tm10 benches put their ground at the held level, becau
   means that everything that failed is on signoff/pending, the list of what is not met or
   not built yet.
 - ngspice 45 with OSDI and the d_cosim code model for Icarus (ivlng), Icarus Verilog 13,
-  Magic, netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), GNU make
-  and Python 3 with the packages of requirements.txt.
+  Magic, netgen and KLayout, Yosys and OpenROAD with the stock flow under /opt/orfs/flow
+  (or `$FLOW_HOME`), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), GNU make and
+  Python 3 with the packages of requirements.txt.
 
 ## A fresh machine
 
 ```
 bash .ci/run     # the main job: builds the RTL and the hold core's layout, prints signoff/pending, runs signoff run on every configuration, then the tests
-make test        # the tests alone: the sequencer's Icarus test and the Python tests
+make test        # the tests alone: the sequencer's Icarus benches and the Python tests
 ```
 
 `make typ` runs the whole circuit at typical and prints the trim search, each refresh as it
 is judged, the output error, the refresh step and the supply current. `make layout` draws the
-hold core, extracts it and runs DRC, LVS and the droop bench on it. `make corners` and
-`make crossings` run the longer sweeps and write doc/corners.rst.
+hold core, extracts it and runs DRC, LVS and the droop bench on it. `make model` runs the
+model at every corner and prints its terms beside the whole bench's figures. `make screen
+START=a.csv END=b.csv` runs the production droop screen (doc/screen.rst). `make corners` and
+`make crossings` run the longer sweeps and write doc/corners.rst, and `make plots` remakes the
+datasheet's plots.
 
 ## Layout of the repository
 
 - spice/: one block a file, hand-written SPICE subcircuits with the reason for each size.
 - rtl/: the sequencer (lithe_seq.sv) and its d_cosim wrapper.
 - layout/: the Magic script that draws lithe_hold, its run script and the plot of doc/lithe_hold.png.
-- benches/: ngspice decks and the command benches (whole, startup, tm10); benches/lithe/
-  holds their shared deck assembly, stimulus and measurement code.
-- model/: the noise arithmetic of the sampled output (the model is not complete yet).
+- benches/: ngspice decks and the command benches (whole, startup, tm10, model, logic,
+  flow); benches/lithe/ holds their shared deck assembly, stimulus and measurement code.
+- model/: the model of noise and droop, and the table of make model.
+- screen/: the production droop screen.
+- flow/: the sequencer's run through the kit's OpenROAD flow.
 - signoff/: lithe.toml and lithe_hold.toml (benches and cells), their locked limits files, and
   pending.
 - sweeps/: the configurations of make corners and make crossings and the writer of
   doc/corners.rst.
-- tests/: the sequencer's Icarus test, the Python tests and the planted faults.
-- doc/: design_review.rst, design_notes.rst, plan_change.rst, corners.rst, screen.rst (the
-  rule of the droop screen) and the drawn hold core.
+- tests/: the sequencer's Icarus benches, the Python tests, the screen's test files
+  (tests/cases) and the planted faults.
+- doc/: datasheet.rst with its plots (doc/plots, each with its script), design_review.rst,
+  design_notes.rst, plan_change.rst, corners.rst, screen.rst and the drawn hold core.
