@@ -197,6 +197,9 @@ Whole bench drift.
    level as the droop bench does, and the bridges of the sequencer take their levels against
    it. The same five fast_hot samples then stepped by 0.023 to 0.025 mV and stayed within
    2.2 mV of 1.200 V.
+   The whole bench's deck at tt from ``signoff run signoff/lithe.toml`` was run again with the
+   step halved (5 us) and with trap: the refresh step read 0.0112, 0.0110 and 0.0111 mV, and
+   the output error (0.0581 mV) and the supply current (2.9889 uA) did not move.
 
 Refresh kick from the core's bias (R14).
    At every BG_EN edge GUARD moved by 14 mV and VOUT by +0.43 and -0.46 mV. While the core was
