@@ -16,11 +16,15 @@ LINES = ["bgen", "s1", "s2", "g", "sel1", "sel2", "en",
          "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]
 
 
+def complement(line):
+    """The name of a control line's complement: trim0 takes trimb0, every other line a b."""
+    return line.replace("trim", "trimb") if line.startswith("trim") else line + "b"
+
+
 def control_ports():
     ports = []
     for line in LINES:
-        complement = line.replace("trim", "trimb") if line.startswith("trim") else line + "b"
-        ports += [line, complement]
+        ports += [line, complement(line)]
     return ports
 
 

@@ -2,7 +2,7 @@
 import re
 
 from .measure import MeasureError, falling_edges, read_wrdata, rising_edges
-from .sim import ROOT, control_ports
+from .sim import ROOT, complement, control_ports
 
 # Saved vectors of a whole-circuit run, in wrdata column order
 SAVED = ["vout", "ivdd", "bgen", "s1", "s2", "g", "sel1", "sel2", "hold", "vbgf", "vbg", "guard",
@@ -45,8 +45,7 @@ def static_lines(state, code, vddl):
     lines.update({f"trim{bit}": value for bit, value in enumerate(bits(code))})
     text = ""
     for line, value in lines.items():
-        complement = line.replace("trim", "trimb") if line.startswith("trim") else line + "b"
-        text += driven(line, vddl * value) + driven(complement, vddl * (1 - value))
+        text += driven(line, vddl * value) + driven(complement(line), vddl * (1 - value))
     return text
 
 
