@@ -1,7 +1,7 @@
-* lithe_seq under Icarus, with a kit buffer on every line
+* lithe_seq under Verilator, with a kit buffer on every line
 * The deck that includes this file defines the d_cosim model lithe_seq_rtl, since only the deck
 * knows the project root, for example
-* .model lithe_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lithe_seq.vvp"]
+* .model lithe_seq_rtl d_cosim simulation="$ROOT/build/rtl/lithe_seq_cosim.so"
 * It also sets .param ground, the level of node 0 above VSS, since the bridges' levels are
 * taken against node 0.
 
@@ -11,8 +11,8 @@
 + TRIM_OUT5 TRIM_OUTB5
 
 * Input bridges
-* A single threshold keeps CLK from passing through an unknown level, which Verilog would
-* count as an extra edge.
+* A single threshold keeps every input at 0 or 1, since the verilated model has two states
+* and ignores an unknown input.
 ASAMPLE [CLK EN TM0 TM1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5]
 + [CLK_D EN_D TM0_D TM1_D TRIM0_D TRIM1_D TRIM2_D TRIM3_D TRIM4_D TRIM5_D] seq_adc
 .model seq_adc adc_bridge in_low={vddl/2 - ground} in_high={vddl/2 - ground}

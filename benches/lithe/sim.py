@@ -73,25 +73,7 @@ class Corner:
             status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
                                     stdout=output, stderr=errors)
         result = log.read_text(errors="replace")
-        checked = cosim_reversals(result + notes.read_text(errors="replace"), name)
+        checked = result + notes.read_text(errors="replace")
         if status.returncode != 0 or re.search(r"(?m)^Error|fatal|aborted", checked):
             raise MeasureError(f"ngspice failed on {deck}, see {log} and {notes}")
         return result
-
-
-# Icarus cannot step back, so a rejected analog step after an input event shows as a time
-# reversal. A few ns against the sequencer's ms events moves no switch; more than that fails.
-REVERSAL = re.compile(r"(?m)^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!\n")
-LARGEST_REVERSAL = 10e-9
-
-
-def cosim_reversals(log, name):
-    """The log without tolerated cosim time reversals, which are reported as a note."""
-    reversals = [float(ahead) - float(back) for ahead, back in REVERSAL.findall(log)]
-    if not reversals:
-        return log
-    if max(reversals) > LARGEST_REVERSAL:
-        raise MeasureError(f"{name}: cosim time reversal of {max(reversals) * 1e9:.3g} ns")
-    print(f"note: {name}: {len(reversals)} cosim time reversals, the largest "
-          f"{max(reversals) * 1e9:.3g} ns")
-    return REVERSAL.sub("", log)
