@@ -1,4 +1,4 @@
-# Draws the LITHE hold core, lithe_hold, into lithe_hold.gds with the kit's generators
+# Draws the LITHE hold core, lithe_hold, and its LEF abstract with the kit's generators
 
 crashbackups stop
 drc off
@@ -11,7 +11,11 @@ proc place {name cell x y} {
 }
 
 proc via {bottom top x y} {
-    getcell [magic::gencell_makecell sg13g2::via metalbot $bottom metaltop $top] child 0 0 parent ${x}um ${y}um
+    global vias
+    if {![info exists vias($bottom,$top)]} {
+        set vias($bottom,$top) [magic::gencell_makecell sg13g2::via metalbot $bottom metaltop $top]
+    }
+    getcell $vias($bottom,$top) child 0 0 parent ${x}um ${y}um
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -19,11 +23,35 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc pin {name layer x1 y1 x2 y2} {
+proc pin {name layer x1 y1 x2 y2 {use analog} {class inout}} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
     port make
+    port use $use
+    port class $class
 }
+
+# Outline
+# TopMetal2 strips of 4.6 um at a 7 um pitch shield the whole core, and the outline is
+# set by them. Solid TopMetal2 over 30 um wide fails Slt.c, and 4.6 um in 7 keeps the
+# shield under TM2.d's 70 %. The pins leave at the bottom edge.
+set outline(west) -87.8
+set outline(east) 87.8
+set outline(south) -4.6
+set shield(strip) 4.6
+set shield(pitch) 7.0
+set shield(count) 27
+set outline(north) [expr {$outline(south) + $shield(count) * $shield(pitch) - $shield(pitch) + $shield(strip)}]
+
+# Fill blocking
+# NoMetFiller keeps every metal's fill out, and Activ:nofill and GatPoly:nofill keep out
+# active and poly fill. The per-metal nofill layers are not used: Magic reads them back
+# as tiles on the metal planes, which hide the wiring's coupling from the extraction.
+foreach layer {obsactive obspoly} {
+    tech unlock $layer
+    rect $layer $outline(west) $outline(south) $outline(east) $outline(north)
+}
+rect fillblock $outline(west) $outline(south) $outline(east) $outline(north)
 
 # Switches
 # The pMOS share one n-well on GUARD left of the centre line and the nMOS mirror them on
@@ -49,6 +77,16 @@ foreach {name type w step gate left right} $switches {
     set cell [magic::gencell_makecell sg13g2::$type w $w l 0.45 guard 1 doports 0 \
         gate_to_polycont [expr {$contact - $w / 2}]]
     place $name $cell $x($name) 0
+}
+
+# The nofill layers stay off the switch row, since Magic reads Activ:nofill back over the
+# devices' active and poly and cuts their gates off, and GatPoly:nofill hides the gates'
+# coupling. AFil.c and GFil.d keep fill out of the row anyway. The generators lock the
+# types again.
+box values [expr {$x(xs1p) - 1.9}]um -1.9um [expr {$x(xs1n) + 1.9}]um 1.9um
+foreach layer {obsactive obspoly} {
+    tech unlock $layer
+    erase $layer
 }
 
 # Gates
@@ -99,10 +137,10 @@ set centre 90.2
 place xch $array 0 $centre
 set bottom [expr {$centre - 84.9}]
 set top [expr {$centre + 84.9}]
-rect metal5 -86.9 3.0 86.9 $bottom
-rect metal5 -86.9 $top 86.9 [expr {$top + 2.0}]
-rect metal5 -86.9 3.0 -84.9 [expr {$top + 2.0}]
-rect metal5 84.9 3.0 86.9 [expr {$top + 2.0}]
+rect metal5 $outline(west) 3.0 $outline(east) $bottom
+rect metal5 $outline(west) $top $outline(east) [expr {$top + 2.0}]
+rect metal5 $outline(west) 3.0 -84.9 [expr {$top + 2.0}]
+rect metal5 84.9 3.0 $outline(east) [expr {$top + 2.0}]
 rect metal6 -84.1 2.4 84.1 4.4
 foreach column {-63.9 -21.3 21.3 63.9} {
     rect metal6 [expr {$column - 0.82}] 4.4 [expr {$column + 0.82}] [expr {$centre - 85.2}]
@@ -116,8 +154,22 @@ via metal2 metal6 0 0
 rect metal6 -0.82 0 0.82 4.4
 foreach y {0.92 -0.92} {
     via metal1 metal2 -1.075 $y
-    rect metal2 -1.22 [expr {$y - 0.145}] 1.22 [expr {$y + 0.145}]
 }
+rect metal2 -1.22 0.775 1.22 1.065
+rect metal2 -1.22 -1.065 -0.4 -0.775
+rect metal2 0.4 -1.065 1.22 -0.775
+
+# HOLD to the bottom edge
+# The lower GUARD line opens into two flanks that follow HOLD down to the edge, and a
+# metal3 GUARD strip covers it where the metal4 buses cross.
+rect metal2 -0.1 $outline(south) 0.1 0
+foreach side {-1 1} {
+    rect metal2 [expr {$side * 0.4}] $outline(south) [expr {$side * 0.6}] -0.775
+    via metal2 metal3 [expr {$side * 0.5}] -1.6
+    via metal2 metal3 [expr {$side * 0.5}] -4.2
+}
+rect metal3 -0.75 $outline(south) 0.75 -1.3
+via metal3 metal4 0 $bus(GUARD)
 
 # VSS from the nMOS rings up to the capacitor ring
 # The stack's own metal2 pad is under the minimum area.
@@ -127,16 +179,51 @@ via metal1 metal5 7.6 0
 rect metal2 7.3 -0.145 7.9 0.145
 rect metal5 7.3 0 7.9 3.0
 
-# Ports
-pin VBGF metal4 -6.3 -4.0 -5.9 -3.6
-pin MID metal4 -5.4 -2.4 -5.0 -2.0
-pin HOLD metal6 -0.82 2.0 0.82 3.0
-pin GUARD metal4 -3.6 -3.2 -3.2 -2.8
-foreach {name type w step gate left right} $switches {
-    pin $gate metal2 [expr {$x($name) - 0.115}] -4.6 [expr {$x($name) + 0.115}] -4.3
+# VSS ring and shield
+# The TopMetal1 ring keeps 1.64 um clear of the top plates and of HOLD's strap, so a
+# TopMetal1 wire beside the cell sees VSS. It meets the metal5 ring and the shield's
+# strips at the sides.
+rect metal6 $outline(west) $outline(south) [expr {$outline(west) + 2.0}] $outline(north)
+rect metal6 [expr {$outline(east) - 2.0}] $outline(south) $outline(east) $outline(north)
+rect metal6 $outline(west) $outline(south) $outline(east) [expr {$outline(south) + 2.0}]
+rect metal6 $outline(west) [expr {$outline(north) - 2.0}] $outline(east) $outline(north)
+rect metal7 $outline(west) $outline(south) [expr {$outline(west) + 2.0}] $outline(north)
+rect metal7 [expr {$outline(east) - 2.0}] $outline(south) $outline(east) $outline(north)
+for {set k 0} {$k < $shield(count)} {incr k} {
+    set y [expr {$outline(south) + $k * $shield(pitch)}]
+    set gap [expr {$y + ($shield(pitch) + $shield(strip)) / 2}]
+    rect metal7 $outline(west) $y $outline(east) [expr {$y + $shield(strip)}]
+    foreach side [list [expr {$outline(west) + 1.0}] [expr {$outline(east) - 1.0}]] {
+        via metal6 metal7 $side [expr {$y + $shield(strip) / 2}]
+        if {$gap > 4.0 && $gap < $top} {
+            via metal5 metal6 $side $gap
+        }
+    }
 }
-pin VSS metal5 -86.9 100.0 -84.9 102.0
+
+# Ports
+# VBGF drops from its bus, and MID goes on down S1's riser.
+set riser [expr {$x(xs1p) + 0.415}]
+rect metal4 -6.3 $outline(south) -5.9 $bus(VBGF)
+rect metal3 [expr {$riser - 0.1}] $outline(south) [expr {$riser + 0.1}] $bus(MID)
+pin VBGF metal4 -6.3 -4.6 -5.9 -4.3
+pin MID metal3 [expr {$riser - 0.1}] -4.6 [expr {$riser + 0.1}] -4.3
+pin HOLD metal2 -0.1 -4.6 0.1 -4.3
+pin GUARD metal3 -0.75 -4.6 -0.35 -4.3
+foreach {name type w step gate left right} $switches {
+    pin $gate metal2 [expr {$x($name) - 0.115}] -4.6 [expr {$x($name) + 0.115}] -4.3 signal input
+}
+pin VSS metal6 $outline(west) 100.0 [expr {$outline(west) + 2.0}] 102.0 ground
 
 select top cell
 gds write lithe_hold.gds
+
+# Abstract
+# lef write -hide obstructs each layer over the extent of what is drawn on it, so the
+# lower metals are drawn across the whole cell as obstructions, once the GDS is written.
+foreach layer {obsm1 obsm2 obsm3 obsm4 obsm5} {
+    tech unlock $layer
+    rect $layer $outline(west) $outline(south) $outline(east) $outline(north)
+}
+lef write lithe_hold -hide
 quit -noprompt
