@@ -2,7 +2,9 @@ Production droop screen
 =======================
 
 The kit's models show almost no leakage into HOLD, so the simulated droop is the pedestal
-with about 1 fA of junction leakage. Leakage in silicon is left to this screen, which reads
+with about 1 fA of junction leakage. That leakage is the reverse current of the one junction
+on HOLD that the guard does not bootstrap, the HOLD-side n+ of S2's nMOS half, which sits in
+the substrate at 1.2 V. Leakage in silicon is left to this screen, which reads
 the held voltage on ATEST in TM=10 (GUARD follows HOLD and the mux passes GUARD to ATEST) and
 fails a part whose hold leaks. The guard's offset is the same in both readings, so it drops
 out of their difference.
@@ -35,7 +37,8 @@ part with its droop scaled to 32 ms at 70 C and pass or FAIL, then a count. It e
 when every part passes, 1 when a part fails, and 2 with an error and no verdict when a file is
 missing or garbled, when a part is in one file only, when the readings are not 8 ms and
 224 ms (within 1 ms) after S2 opens, for example because the two files are swapped, or when a
-reading was taken neither at 70 C nor at 27 C (within 3 C).
+reading was taken neither at 70 C nor at 27 C (within 3 C). A number that is not finite (nan
+or inf) or an ATEST reading outside its window also stops the screen with no verdict.
 
 File format
 -----------
@@ -48,8 +51,14 @@ Column                    Meaning
 part                      the part's name, once in each file
 temperature_c             tester temperature in C, 70 or 27
 time_ms                   time of the reading after S2 opens, in ms (8 and 232)
-atest_v                   ATEST in V, read with an input that draws under 5 nA
+atest_v                   ATEST in V, read with an input that draws under 5 nA,
+                          from 0.6 to 1.8 V
 ========================= ========================================================
+
+The ATEST window holds a working part at any trim code (the 64 codes span about 1.12 to
+1.27 V at tt) and a hold that has drooped by up to 0.6 V, while a reading in mV or in kV
+lies a factor of 1000 outside it. A part whose hold has fallen below 0.6 V therefore gets
+no verdict in place of FAIL, and it does not pass either.
 
 For example::
 

@@ -1,5 +1,6 @@
 """The screen's rule: two ATEST readings inside one TM=10 hold, scaled to a 32 ms hold at 70 C."""
 import csv
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,6 +16,9 @@ TEMPERATURE_TOLERANCE_C = 3.0
 COLD_FACTOR = 19.7
 PEDESTAL_UV = 50.0
 LIMIT_UV = 500.0
+# plausible ATEST readings
+ATEST_LOW_V = 0.6
+ATEST_HIGH_V = 1.8
 COLUMNS = ["part", "temperature_c", "time_ms", "atest_v"]
 
 
@@ -61,6 +65,13 @@ def read(path):
             values = [float(cell) for cell in row[1:]]
         except ValueError as error:
             raise ScreenError(f"{path}, line {number}: {error}") from error
+        for column, value in zip(COLUMNS[1:], values):
+            if not math.isfinite(value):
+                raise ScreenError(f"{path}, line {number}: {column} is {value}, not a finite "
+                                  f"number")
+        if not ATEST_LOW_V <= values[-1] <= ATEST_HIGH_V:
+            raise ScreenError(f"{path}, line {number}: atest_v is {values[-1]}, not a reading "
+                              f"in V from {ATEST_LOW_V:g} to {ATEST_HIGH_V:g} V")
         if not part or part in readings:
             raise ScreenError(f"{path}, line {number}: a part name is empty or repeated")
         readings[part] = Reading(part, *values)
@@ -83,11 +94,12 @@ def judge(first, second):
         raise ScreenError(f"readings of {first.part} and {second.part} cannot be paired")
     if first.temperature != second.temperature:
         raise ScreenError(f"{first.part}: the readings were taken at different temperatures")
-    if abs(first.time - FIRST_MS) > TIME_TOLERANCE_MS:
+    # The time checks are written as "not within" so that a nan fails them.
+    if not abs(first.time - FIRST_MS) <= TIME_TOLERANCE_MS:
         raise ScreenError(f"{first.part}: the first reading is at {first.time} ms after S2 "
                           f"opens, not {FIRST_MS:g} ms; are the files swapped?")
     gap = second.time - first.time
-    if abs(gap - GAP_MS) > TIME_TOLERANCE_MS or second.time >= INHIBIT_MS:
+    if not (abs(gap - GAP_MS) <= TIME_TOLERANCE_MS and second.time < INHIBIT_MS):
         raise ScreenError(f"{first.part}: the second reading comes {gap} ms after the first, "
                           f"not {GAP_MS:g} ms inside the same hold")
     leakage = abs(second.voltage - first.voltage) * 1e6 * HOLD_MS / gap

@@ -89,3 +89,26 @@ def test_the_estimate_splits_off_the_filter_resistor():
     assert parts["core"] == pytest.approx(0.0, abs=1e-9)
     assert parts["ktc"] == pytest.approx(10.2e-6 * 0.75, rel=0.03)
     assert parts["buffer"] == pytest.approx(np.sqrt(1e-14 * 9.9), rel=0.01)
+
+
+def test_a_band_limited_white_core_folds_by_equation_2_14():
+    kelvin, capacitance, resistance = 300.0, 40e-12, 6e6
+    density = 1e-14
+    # B Ts = 209.5 puts the band edge half-way between two images, so exactly 2 B Ts = 419
+    # images land on every frequency of the band and equation 2.14 holds without rounding.
+    # B also lies above half the fold reach of ten Rs Ch corners (6.63 kHz).
+    bandwidth = 209.5 / PERIOD
+    frequency = np.union1d(np.geomspace(1e-3, 1e5, 3000), [bandwidth, bandwidth * (1 + 1e-9)])
+    corner = 1 / (2 * np.pi * resistance * capacitance)
+    resistor = 4 * noise.BOLTZMANN * kelvin * resistance / (1 + (frequency / corner) ** 2)
+    core = np.where(frequency <= bandwidth, density, 0.0)
+    buffer = (frequency, np.full_like(frequency, 1e-16))
+    parts = noise.output_estimate((frequency, resistor + core), resistor, buffer, capacitance,
+                                  kelvin, PERIOD)
+
+    # equation 2.14 over 0.1 to 10 Hz; np.sinc(x) is sin(pi x) / (pi x)
+    grid = np.linspace(0.1, 10.0, 100001)
+    shaping = np.trapezoid(np.sinc(grid * PERIOD) ** 2, grid)
+    expected = np.sqrt(2 * bandwidth * PERIOD * density * shaping)
+    assert expected == pytest.approx(6.07e-6, rel=0.002)
+    assert parts["core"] == pytest.approx(expected, rel=0.001)

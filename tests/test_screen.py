@@ -61,3 +61,41 @@ def test_a_reading_at_another_temperature_fails():
     second = rule.Reading("B1", 50.0, 232.0, 1.2)
     with pytest.raises(rule.ScreenError, match="neither"):
         rule.judge(first, second)
+
+
+def test_a_hold_that_rises_counts_by_its_size():
+    found = verdicts("start_rising.csv", "end_rising.csv")
+    # 3.5 mV up over 224 ms is 500 uV over 32 ms, plus the allowance
+    assert found["R1"].droop_uv == pytest.approx(550.0, abs=0.01)
+    assert not found["R1"].passed
+
+
+def test_the_measured_gap_scales_the_droop():
+    found = verdicts("start_gap.csv", "end_gap.csv")
+    # 3.145 mV over the measured 223 ms; the nominal 224 ms would give 499.29 uV and a pass
+    assert found["G1"].droop_uv == pytest.approx(3145 * 32 / 223 + 50, abs=0.01)
+    assert found["G1"].droop_uv == pytest.approx(501.30, abs=0.01)
+    assert not found["G1"].passed
+
+
+@pytest.mark.parametrize("start, end, column", [
+    ("start_nan_temperature.csv", "end.csv", "temperature_c"),
+    ("start_nan_time.csv", "end.csv", "time_ms"),
+    ("start_nan_atest.csv", "end.csv", "atest_v"),
+    ("start_inf_atest.csv", "end.csv", "atest_v"),
+    ("start_mv.csv", "end_mv.csv", "atest_v"),
+    ("start_kv.csv", "end_kv.csv", "atest_v"),
+])
+def test_a_bad_reading_gives_no_verdict(capsys, start, end, column):
+    assert main([str(CASES / start), str(CASES / end)]) == 2
+    output = capsys.readouterr()
+    assert "no verdict" in output.err and column in output.err
+    assert output.out == ""
+
+
+@pytest.mark.parametrize("first_ms, second_ms", [(float("nan"), 232.0), (8.0, float("nan"))])
+def test_a_time_of_nan_fails_the_time_checks(first_ms, second_ms):
+    first = rule.Reading("B1", 70.0, first_ms, 1.2)
+    second = rule.Reading("B1", 70.0, second_ms, 1.2)
+    with pytest.raises(rule.ScreenError):
+        rule.judge(first, second)
