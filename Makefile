@@ -3,15 +3,23 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl gds flow typ corners crossings model screen plots test signoff pending clean
+.PHONY: all deps rtl gds flow typ corners crossings reach model screen plots test signoff pending clean
 
 all: rtl gds flow
 
-rtl: build/rtl/lithe_seq.vvp
+rtl: build/rtl/lithe_seq_cosim.so
 
-build/rtl/lithe_seq.vvp: rtl/lithe_seq_cosim.sv rtl/lithe_seq.sv
+# sequencer for ngspice's d_cosim, verilated by ngspice's vlnggen
+# vlnggen names the library after the first source ending in .v, hence the link, and it exits
+# with status 0 even when Verilator fails, hence the test. --x-initial-edge lets EN, low from
+# time zero, reset the sequencer at once, as an event-driven simulator does.
+build/rtl/lithe_seq_cosim.so: rtl/lithe_seq_cosim.sv rtl/lithe_seq.sv
+	rm -rf $@ build/rtl/lithe_seq_cosim_obj_dir
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ rtl/lithe_seq_cosim.sv rtl/lithe_seq.sv
+	ln -sf ../../rtl/lithe_seq_cosim.sv build/rtl/lithe_seq_cosim.v
+	cd build/rtl && ngspice -b vlnggen -- -sv -Wno-ASCRANGE --x-initial-edge \
+		--top-module lithe_seq_cosim lithe_seq_cosim.v ../../rtl/lithe_seq.sv > vlnggen.log 2>&1
+	test -s $@ || { tail -20 build/rtl/vlnggen.log; exit 1; }
 
 # sequencer through the kit's OpenROAD flow into build/flow, timed at slow and fast
 flow: build/flow/timing_fast.rpt
@@ -44,12 +52,20 @@ corners: deps rtl gds
 	-signoff sim sweeps/corners.toml whole startup tm10 droop tc -j 6 --out build/corners
 	$(PYTHON) sweeps/corners_doc.py corners
 
-# each block's shortest bench at the crossings of the specification's ranges, run once
-CROSSINGS := slow_cold,fast_hot_low,ss_bcs,ff_wcs,sf_wide,fs_wide
+# each block's shortest bench at the crossings of the specification's ranges, and the whole
+# circuit at the two fast ones, run once
+CROSSINGS := slow_cold,fast_hot_low,ss_bcs,ff_wcs,sf_wide,fs_wide,sf_cold_wide,ss_cold_wide
 crossings: deps rtl gds
 	-signoff sim sweeps/crossings.toml biasstart bgstart bgloop pm guardloop droop seqtest tc \
-		--corner $(CROSSINGS) -j 4 --out build/crossings
+		--corner $(CROSSINGS) -j 2 --out build/crossings/blocks
+	-signoff sim sweeps/crossings.toml whole tm10 --corner fast_hot_low,ff_wcs -j 2 \
+		--out build/crossings/whole
 	$(PYTHON) sweeps/corners_doc.py crossings
+
+# spread of VOUT at code 32 and the trim's reach in sigmas, 30 samples of the tc bench a corner
+reach: deps
+	signoff sim signoff/lithe.toml tc --corner tt,slow_cold,fast_hot --samples 30 -j 3 --out build/reach
+	$(PYTHON) sweeps/trim_reach.py build/reach
 
 # the model at every corner beside the whole bench's figures
 model: deps rtl gds
@@ -80,11 +96,12 @@ signoff: rtl gds
 pending:
 	@cat signoff/pending
 
-# hold core, drawn from its script into build/layout; make layout extracts it and runs DRC,
-# LVS and the droop bench on the extracted netlist at every corner
-gds: build/layout/lithe_hold.gds
+# hold core and its LEF abstract, drawn from its script into build/layout; make layout
+# extracts it and runs DRC, LVS, the LEF check and the droop bench on the extracted netlist
+# at every corner
+gds: build/layout/lithe_hold.gds build/layout/lithe_hold.lef
 
-build/layout/lithe_hold.gds: layout/lithe_hold.tcl layout/draw.sh
+build/layout/lithe_hold.gds build/layout/lithe_hold.lef &: layout/lithe_hold.tcl layout/draw.sh
 	sh layout/draw.sh
 
 .PHONY: layout

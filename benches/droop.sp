@@ -4,41 +4,9 @@
 * HOLD floats near 0 V. At 1.2 V the solver's tolerances and the resolution of the node
 * voltage leave charge errors of up to 130 uV over 32 ms on a floating 40 pF node.
 
-XHOLD vbgf mid hold guard h_s1 h_s1b h_s2 h_s2b h_g h_gb vss lithe_hold
-XGUARD vdd vss h_en ib_gd hold guard lithe_guard
-XBUF vdd vss h_en h_enb ib_buf hold vout lithe_buffer
-XBIAS vdd vss h_en h_enb ib_bg ib_gd ib_buf lithe_bias
-XLS1 vdd vss s1 s1b h_s1 h_s1b lithe_ls
-XLS2 vdd vss s2 s2b h_s2 h_s2b lithe_ls
-XLG vdd vss g gb h_g h_gb lithe_ls
-XLEN vdd vss en enb h_en h_enb lithe_ls
+.include $ROOT/benches/lithe/hold_circuit.sp
 
-* the core's bias output, steered to a diode as in the core
-XMBG ib_bg ib_bg vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-Vss vss 0 -1.2
 Vdd vdd vss {vdd}
-Vcore core 0 0
-Rs core vbgf 6Meg
-Cload vout vss 200p
-
-* START until 3 ms, then S2 opens at 3 ms, S1 at 3.5 ms, G closes at 4 ms
-Ven en_s vss pwl(0 0 50u 0 50.1u {vddl})
-Venb enb_s vss pwl(0 {vddl} 50u {vddl} 50.1u 0)
-Vs1 s1_s vss pwl(0 {vddl} 3.5m {vddl} 3.5001m 0)
-Vs1b s1b_s vss pwl(0 0 3.5m 0 3.5001m {vddl})
-Vs2 s2_s vss pwl(0 {vddl} 3m {vddl} 3.0001m 0)
-Vs2b s2b_s vss pwl(0 0 3m 0 3.0001m {vddl})
-Vg g_s vss pwl(0 0 4m 0 4.0001m {vddl})
-Vgb gb_s vss pwl(0 {vddl} 4m {vddl} 4.0001m 0)
-Ren en_s en 1k
-Renb enb_s enb 1k
-Rs1 s1_s s1 1k
-Rs1b s1b_s s1b 1k
-Rs2 s2_s s2 1k
-Rs2b s2b_s s2b 1k
-Rg g_s g 1k
-Rgb gb_s gb 1k
 
 .options reltol=1e-5 vntol=1e-9
 
@@ -46,41 +14,64 @@ Rgb gb_s gb 1k
 set num_threads=1
 save v(hold) v(vbgf) v(guard) i(vdd)
 
-* gear at 20 us, the figure
-tran 10u 35.2m 0 20u
-meas tran vstart find v(vbgf) at=2.999m
-meas tran vcharged find v(hold) at=2.999m
-meas tran vend find v(hold) at=35m
-meas tran vpedestal find v(hold) at=3.5m
-meas tran vguard find v(guard) at=35m
-meas tran idd avg i(vdd) from=20m to=35m
+* Droop and pedestal are the worst deviation of HOLD from its level before S2 opens, over
+* the whole hold and over the 2 ms that take in S2, S1 and G, so a pedestal and a leakage of
+* opposite signs cannot cancel.
+let holdtime = 32m
+let opens = 3m
+let before = opens - 1u
+let settled = opens + 2m
+let finish = opens + holdtime
+let stop = finish + 0.2m
 
-* the hold must have charged before S2 opens; any later loss is droop and is judged
-if abs(vstart) > 0.1m or abs(vcharged - vstart) > 1m
-  echo "error: the hold did not charge (vbgf $&vstart, hold $&vcharged before S2 opens)"
+* gear at 20 us, the figure
+tran 10u $&stop 0 20u
+meas tran vstart find v(vbgf) at=$&before
+meas tran vbefore find v(hold) at=$&before
+meas tran hmax max v(hold) from=$&opens to=$&finish
+meas tran hmin min v(hold) from=$&opens to=$&finish
+meas tran pmax max v(hold) from=$&opens to=$&settled
+meas tran pmin min v(hold) from=$&opens to=$&settled
+meas tran vend find v(hold) at=$&finish
+meas tran vguard find v(guard) at=$&finish
+meas tran vcore find v(vbgf) at=$&finish
+meas tran idd avg i(vdd) from=$&settled to=$&finish
+
+* the hold must have charged before S2 opens
+if abs(vstart) > 0.1m or abs(vbefore - vstart) > 1m
+  echo "error: the hold did not charge (vbgf $&vstart, hold $&vbefore before S2 opens)"
   quit 1
 end
-let droop = abs(vend - vstart) * 1e6
-let pedestal = (vpedestal - vstart) * 1e6
+* the core must have let VBGF go during the hold
+if vcore > -1
+  echo "error: VBGF is $&vcore V from the held level at the end of the hold, not at VSS"
+  quit 1
+end
+let droop = max(abs(hmax - vbefore), abs(hmin - vbefore)) * 1e6
+let pedestal = max(abs(pmax - vbefore), abs(pmin - vbefore)) * 1e6
+let endshift = (vend - vbefore) * 1e6
 let iddua = -idd * 1e6
 let goff = (vguard - vend) * 1e3
 echo "droop_uv = $&droop"
 echo "pedestal_uv = $&pedestal"
+echo "end_shift_uv = $&endshift"
 echo "guard_offset_mv = $&goff"
 echo "hold_side_current_ua = $&iddua"
 set droop = "$&droop"
 
 * the same hold at half the step, and with trap
-tran 10u 35.2m 0 10u
-meas tran vhalf find v(hold) at=35m
-meas tran vhalfstart find v(vbgf) at=2.999m
-let halfshift = abs(abs(vhalf - vhalfstart) * 1e6 - $droop)
+tran 10u $&stop 0 10u
+meas tran hbefore find v(hold) at=$&before
+meas tran hhigh max v(hold) from=$&opens to=$&finish
+meas tran hlow min v(hold) from=$&opens to=$&finish
+let halfshift = abs(max(abs(hhigh - hbefore), abs(hlow - hbefore)) * 1e6 - $droop)
 echo "droop_half_step_shift_uv = $&halfshift"
 option method=trap
-tran 10u 35.2m 0 20u
-meas tran vtrap find v(hold) at=35m
-meas tran vtrapstart find v(vbgf) at=2.999m
-let trapshift = abs(abs(vtrap - vtrapstart) * 1e6 - $droop)
+tran 10u $&stop 0 20u
+meas tran tbefore find v(hold) at=$&before
+meas tran thigh max v(hold) from=$&opens to=$&finish
+meas tran tlow min v(hold) from=$&opens to=$&finish
+let trapshift = abs(max(abs(thigh - tbefore), abs(tlow - tbefore)) * 1e6 - $droop)
 echo "droop_trap_shift_uv = $&trapshift"
 .endc
 .end

@@ -42,26 +42,8 @@ let offset_mv = offset*1e3
 echo idd_ua = $&idd_ua
 echo offset_mv = $&offset_mv
 
-* The feedback is wired inside the cell, so the loop gain comes from the closed-loop
-* response of the follower, T = H/(1 - H).
-ac dec 40 1 100Meg
-let h = v(guard)/v(hold)
-let t = h/(1 - h)
-let tmag = mag(t)
-let tph = 180/pi*cph(t)
-let ugf = 0
-meas ac ugf when tmag=1 fall=1
-meas ac phugf find tph at=ugf
-meas ac gain find tmag at=1
-if ugf < 1
-  echo "error: no unity-gain crossing"
-  quit 1
-end
-let pm_deg = 180 + phugf
-let ugf_khz = ugf/1e3
-let gain_db = 20*log10(gain)
-echo pm_deg = $&pm_deg
-echo ugf_khz = $&ugf_khz
-echo gain_db = $&gain_db
+set loop_output = guard
 .endc
+
+.include $ROOT/benches/lithe/loop_gain.sp
 .end

@@ -13,6 +13,9 @@ from model import droop, noise  # noqa: E402
 
 PERIOD = 33e-3
 HOT = 70.0
+# The long case is judged against a floor of 2 uV, the least figure that the droop bench
+# resolves after a 224 ms transient, where the specification's 20 uV floor would pass anything.
+LONG_FLOOR = 2e-6
 
 # core at code 32 with S1 and S2 closed onto Ch, and the buffer on a quiet 1.2 V input
 NOISE = """
@@ -53,59 +56,55 @@ quit
 .endc
 """
 
-# The hold core in the hold state at 70 C, with HOLD held at node 0 by a source. The
-# ground sits at the held level, so the source's current resolves femtoamps. S2 opens at
-# 1 ms, S1 at 1.5 ms and G closes at 2 ms, as in the sequence.
+# lithe_hold alone, with HOLD and GUARD held at the held level (node 0) by sources, so the
+# current of Vheld is what reaches HOLD. S2 opens at 1 ms through its level shifter while S1
+# joins MID to VBGF and Rs, as in a refresh. The sources' dc values give the hold state (S1
+# and S2 open, G closed) to the operating point.
 HOLD = """
 XHOLD vbgf mid hold guard h_s1 h_s1b h_s2 h_s2b h_g h_gb vss lithe_hold
-XGUARD vdd vss h_en ib_gd hold guard lithe_guard
-XBUF vdd vss h_en h_enb ib_buf hold vout lithe_buffer
-XBIAS vdd vss h_en h_enb ib_bg ib_gd ib_buf lithe_bias
-XLS1 vdd vss s1 s1b h_s1 h_s1b lithe_ls
 XLS2 vdd vss s2 s2b h_s2 h_s2b lithe_ls
-XLG vdd vss g gb h_g h_gb lithe_ls
-XLEN vdd vss en enb h_en h_enb lithe_ls
-XMBG ib_bg ib_bg vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Vss vss 0 -1.2
 Vdd vdd vss {vdd}
+Vheld hold 0 dc 0 ac 1
+Vguard guard 0 0
 Vcore core 0 0
 Rs core vbgf 6Meg
-Cload vout vss 200p
-Vheld hold 0 dc 0 ac 1
-Ven en_s vss {vddl}
-Venb enb_s vss 0
-Vs1 s1_s vss pwl(0 {vddl} 1.5m {vddl} 1.5001m 0)
-Vs1b s1b_s vss pwl(0 0 1.5m 0 1.5001m {vddl})
-Vs2 s2_s vss pwl(0 {vddl} 1m {vddl} 1.0001m 0)
-Vs2b s2b_s vss pwl(0 0 1m 0 1.0001m {vddl})
-Vg g_s vss pwl(0 0 2m 0 2.0001m {vddl})
-Vgb gb_s vss pwl(0 {vddl} 2m {vddl} 2.0001m 0)
-Ren en_s en 1k
-Renb enb_s enb 1k
-Rs1 s1_s s1 1k
-Rs1b s1b_s s1b 1k
+Vs1 h_s1 vss dc 0 pwl(0 {vdd} 2m {vdd})
+Vs1b h_s1b vss dc {vdd} pwl(0 0 2m 0)
+Vg h_g vss dc {vdd} pwl(0 0 2m 0)
+Vgb h_gb vss dc 0 pwl(0 {vdd} 2m {vdd})
+Vs2 s2_s vss dc 0 pwl(0 {vddl} 1m {vddl} 1.0001m 0)
+Vs2b s2b_s vss dc {vddl} pwl(0 0 1m 0 1.0001m {vddl})
 Rs2 s2_s s2 1k
 Rs2b s2b_s s2b 1k
-Rg g_s g 1k
-Rgb gb_s gb 1k
 .options reltol=1e-6 vntol=1e-9 abstol=1e-16
 
 .control
 set num_threads=1
+op
+let leak = i(vheld)
+echo "check leakage_a $&leak"
+set leakage = "$&leak"
 save i(vheld)
-tran 1u 4m 0 1u
-meas tran leak avg i(vheld) from=3m to=4m
+tran 1u 1.2m 0 1u
 let q = integ(i(vheld))
-meas tran qbefore find q at=0.9m
-meas tran qafter find q at=3m
-let charge = qafter - qbefore - leak * 2.1m
-echo "check charge_c $&charge leakage_a $&leak"
+meas tran qbefore find q at=0.999m
+meas tran qhigh max q from=1m to=1.2m
+meas tran qlow min q from=1m to=1.2m
+meas tran qafter find q at=1.2m
+let charge = qafter - qbefore - $leakage * 0.201m
+let peak = max(abs(qhigh - qbefore), abs(qlow - qbefore))
+echo "check charge_c $&charge peak_c $&peak"
 ac lin 1 1k 1k
 let capacitance = -imag(i(vheld)) / (2 * pi * 1k)
 echo "check capacitance_f $&capacitance"
 quit
 .endc
 """
+
+# The screen reads the hold at 27 C, 224 ms apart inside a TM=10 hold
+SCREEN_TEMP = 27.0
+SCREEN_HOLD = 224e-3
 
 
 def figures(log, prefix):
@@ -118,15 +117,49 @@ def figures(log, prefix):
     return found
 
 
-def droop_bench(corner):
-    """The droop bench of the sign-off rows, here on the extracted core at 70 C."""
-    text = (ROOT / "benches/droop.sp").read_text()
-    body = re.sub(r"(?ms)^\.end\s*$", "", text.split("\n", 1)[1])
-    log = corner.run("droop", corner.deck("droop bench, extracted", body, temp=HOT))
+def hold_terms(corner, temp):
+    """Charge, peak charge, leakage and Ch of lithe_hold alone at temp."""
+    log = corner.run(f"hold_{temp:g}", corner.deck(f"model hold runs at {temp:g} C", HOLD, temp=temp))
+    check = figures(log, "check")
+    for name in ("charge_c", "peak_c", "leakage_a", "capacitance_f"):
+        if name not in check:
+            raise measure.MeasureError(f"the hold run at {temp:g} C printed no {name}")
+    if not 30e-12 < check["capacitance_f"] < 50e-12:
+        raise measure.MeasureError(f"HOLD reads {check['capacitance_f'] * 1e12:.3g} pF, "
+                                   "not a 40 pF hold")
+    return check
+
+
+def predicted_droop(terms, hold_time):
+    return droop.droop(terms["charge_c"], terms["leakage_a"], terms["capacitance_f"],
+                       hold_time=hold_time, peak=terms["peak_c"])
+
+
+def droop_deck(hold_time):
+    """The droop bench of the sign-off rows for one hold time, without its convergence runs."""
+    text = (ROOT / "benches/droop.sp").read_text().replace("$ROOT", str(ROOT))
+    body, found = re.subn(r"(?m)^let holdtime = 32m$", f"let holdtime = {hold_time * 1e3:g}m",
+                          text.split("\n", 1)[1])
+    if found != 1:
+        raise measure.MeasureError("benches/droop.sp sets no single 32 ms hold time")
+    return body.split("* the same hold at half the step")[0] + ".endc\n"
+
+
+def extracted_droop(corner, hold_time, temp):
+    """The droop bench's figure on the extracted core, for hold_time at temp."""
+    name = f"droop_{hold_time * 1e3:g}ms_{temp:g}c"
+    log = corner.run(name, corner.deck(f"droop bench, {hold_time * 1e3:g} ms at {temp:g} C",
+                                       droop_deck(hold_time), temp=temp))
     values = re.findall(r"(?m)^droop_uv = (\S+)$", log)
     if len(values) != 1:
-        raise measure.MeasureError("the droop bench printed no droop_uv")
+        raise measure.MeasureError(f"the droop bench printed no droop_uv in {name}")
     return float(values[0]) * 1e-6
+
+
+def noise_parts(spectra, capacitance, celsius):
+    """The noise estimate's parts at a corner temperature in C."""
+    hold, resistor, buffer = spectra
+    return noise.output_estimate(hold, resistor, buffer, capacitance, celsius + 273.15, PERIOD)
 
 
 def check_rppd(frequency, spectrum):
@@ -161,19 +194,15 @@ def main():
     if offset is None or drift is None:
         raise measure.MeasureError("the noise run printed no buffer offset or drift")
 
-    log = corner.run("hold", corner.deck("model hold runs at 70 C", HOLD, temp=HOT))
-    check = figures(log, "check")
-    for name in ("charge_c", "leakage_a", "capacitance_f"):
-        if name not in check:
-            raise measure.MeasureError(f"the hold run printed no {name}")
-    capacitance = check["capacitance_f"]
-    if not 30e-12 < capacitance < 50e-12:
-        raise measure.MeasureError(f"HOLD reads {capacitance * 1e12:.3g} pF, not a 40 pF hold")
+    hot = hold_terms(corner, HOT)
+    screen = hold_terms(corner, SCREEN_TEMP)
+    capacitance = hot["capacitance_f"]
+    parts = noise_parts(((frequency, hold), resistor, buffer), capacitance, corner.temp)
 
-    parts = noise.output_estimate((frequency, hold), resistor, buffer, capacitance,
-                                  corner.temp + 273.15, PERIOD)
-    modelled = droop.droop(check["charge_c"], check["leakage_a"], capacitance)
-    extracted = droop_bench(corner)
+    modelled = predicted_droop(hot, droop.HOLD_TIME)
+    extracted = extracted_droop(corner, droop.HOLD_TIME, HOT)
+    modelled_long = predicted_droop(screen, SCREEN_HOLD)
+    extracted_long = extracted_droop(corner, SCREEN_HOLD, SCREEN_TEMP)
 
     print(f"ch_pf = {capacitance * 1e12:.4f}")
     print(f"rs_mohm = {parts['resistance'] * 1e-6:.4f}")
@@ -182,19 +211,28 @@ def main():
     print(f"noise_ktc_uv = {parts['ktc'] * 1e6:.3f}")
     print(f"noise_buffer_uv = {parts['buffer'] * 1e6:.3f}")
     print(f"noise_uvrms = {parts['total'] * 1e6:.3f}")
-    print(f"pedestal_charge_fc = {check['charge_c'] * 1e15:.4f}")
-    print(f"leakage_fa = {check['leakage_a'] * 1e15:.4f}")
+    print(f"pedestal_charge_fc = {hot['charge_c'] * 1e15:.4f}")
+    print(f"peak_charge_fc = {hot['peak_c'] * 1e15:.4f}")
+    print(f"leakage_fa = {hot['leakage_a'] * 1e15:.4f}")
     print(f"model_droop_uv = {modelled * 1e6:.3f}")
     print(f"extracted_droop_uv = {extracted * 1e6:.3f}")
     print(f"droop_agreement = {droop.agreement(modelled, extracted):.4f}")
 
+    # the screen's case: 224 ms at 27 C
+    print(f"leakage_27c_fa = {screen['leakage_a'] * 1e15:.4f}")
+    print(f"screen_shift_model_uv = "
+          f"{droop.leakage_shift(screen['leakage_a'], capacitance, SCREEN_HOLD) * 1e6:.4f}")
+    print(f"model_droop_long_uv = {modelled_long * 1e6:.3f}")
+    print(f"extracted_droop_long_uv = {extracted_long * 1e6:.3f}")
+    print(f"droop_agreement_long = "
+          f"{droop.agreement(modelled_long, extracted_long, floor=LONG_FLOOR):.4f}")
+
     # error terms of VOUT
     print(f"trim_code = {code}")
     print(f"trim_residual_mv = {abs(table[code] - 1.2) * 1e3:.4f}")
-    print(f"pedestal_uv = {check['charge_c'] / capacitance * 1e6:.3f}")
+    print(f"pedestal_uv = {hot['charge_c'] / capacitance * 1e6:.3f}")
     print(f"buffer_offset_mv = {offset * 1e3:.4f}")
     print(f"buffer_drift_mv = {drift * 1e3:.4f}")
-    print(f"step_model_mv = {modelled * 1e3:.5f}")
 
 
 if __name__ == "__main__":

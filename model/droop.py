@@ -1,9 +1,11 @@
 """Droop of the held node over one hold, and its agreement with the extracted droop bench.
 
-    droop = (Q_S2 + I_leak T_hold) / Ch
+HOLD is a capacitor, so its deviation at any time is the charge that has reached it over Ch.
+S2's edge delivers a charge that peaks while its nMOS and pMOS halves turn off at different
+moments and settles to Q_S2, and the leakage I_leak then adds I_leak t. The droop is the
+largest deviation over the hold:
 
-Q_S2 is the charge that S2 leaves on HOLD when it opens, I_leak the current that the devices
-push into HOLD during the hold, both signed, and the droop is the size of the move.
+    droop = max(|Q_peak|, |Q_S2|, |Q_S2 + I_leak T_hold|) / Ch
 """
 
 HOLD_TIME = 32e-3
@@ -13,11 +15,19 @@ class DroopError(Exception):
     pass
 
 
-def droop(charge, leakage, capacitance, hold_time=HOLD_TIME):
-    """Size of HOLD's move over one hold, in volts."""
+def droop(charge, leakage, capacitance, hold_time=HOLD_TIME, peak=0.0):
+    """Largest deviation of HOLD over one hold, in volts."""
     if not capacitance > 0 or not hold_time > 0:
         raise DroopError("the hold capacitance and the hold time must be positive")
-    return abs((charge + leakage * hold_time) / capacitance)
+    worst = max(abs(peak), abs(charge), abs(charge + leakage * hold_time))
+    return worst / capacitance
+
+
+def leakage_shift(leakage, capacitance, interval):
+    """Size of HOLD's move between two readings interval apart, in volts, as the screen reads it."""
+    if not capacitance > 0 or not interval > 0:
+        raise DroopError("the hold capacitance and the interval must be positive")
+    return abs(leakage * interval / capacitance)
 
 
 def agreement(model, extracted, share=0.3, floor=20e-6):

@@ -15,8 +15,14 @@ XR1 SRC VSS VSS rppd w=0.5u l=43u b=27 $ about 630 kOhm, n*Vt*ln(8) over 100 nA
 * and kicks the guard and buffer bias at every refresh.
 XMBG BG_CASC NBIAS VSS VSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMBGC IB_BG VCASC BG_CASC VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ short, low VGS at 100 nA
-XMGD IB_GD NBIAS VSS VSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMBUF IB_BUF NBIAS VSS VSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* The guard and buffer outputs are cascoded too. Their drains sit a VSG below VDD, so without
+* the cascode a supply step changes the buffer's tail current, and its 1 pF input pair moves
+* HOLD by the change of its VSG (21 uV for 0.3 V).
+XMGD GD_CASC NBIAS VSS VSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMGDC IB_GD VCASC GD_CASC VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMBUF BUF_CASC NBIAS VSS VSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMBUFC IB_BUF VCASC BUF_CASC VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * cascode bias, 25 nA
 XMPC VCASC PBIAS VDD VDD sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ quarter of XMP3

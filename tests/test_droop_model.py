@@ -18,9 +18,19 @@ def test_leakage_alone_over_32_ms():
     assert droop.droop(0.0, -100e-15, CH) == pytest.approx(80e-6)
 
 
-def test_pedestal_and_leakage_add_with_their_signs():
-    assert droop.droop(2e-15, -100e-15, CH) == pytest.approx(30e-6)
+def test_a_leakage_of_the_other_sign_cannot_cancel_the_pedestal():
+    # HOLD is 50 uV up after the edge and 30 uV up at the end: the worst is 50 uV
+    assert droop.droop(2e-15, -100e-15, CH) == pytest.approx(50e-6)
     assert droop.droop(-2e-15, -100e-15, CH) == pytest.approx(130e-6)
+
+
+def test_the_peak_of_the_edge_is_a_deviation_too():
+    assert droop.droop(1e-15, 0.0, CH, peak=-3e-15) == pytest.approx(75e-6)
+
+
+def test_the_screen_reads_the_leakage_alone():
+    assert droop.leakage_shift(-100e-15, CH, 224e-3) == pytest.approx(560e-6)
+    assert droop.leakage_shift(-100e-15, 2 * CH, 224e-3) == pytest.approx(280e-6)
 
 
 def test_a_factor_of_two_in_ch_is_caught():

@@ -20,6 +20,10 @@ TRIM_STATE = {"bgen": 1, "s1": 1, "s2": 1, "g": 0, "sel1": 0, "sel2": 1, "en": 1
 GROUND = 1.2
 
 DUT = "XDUT vdd vss vout atest " + " ".join(control_ports()) + " lithe_analog"
+# With node 0 at the held level, ngspice's gmin of 1 pS pulls floating nodes towards it.
+# ATEST, near VSS, then climbed about 1 V/s and HOLD rose 11 uV a hold at slow_cold. A gmin of
+# 1 fS leaves both alone.
+GMIN = ".options gmin=1e-15\n"
 SUPPLIES = (f".param ground={GROUND}\nVss vss 0 {-GROUND}\n"
             "Vdd vdd vss {vdd}\nVddl vddl vss {vddl}\n")
 LOADS = "Cload vout vss 200p\nCpad atest vss 1p\n"
@@ -80,18 +84,18 @@ def trim_search(corner):
 
 
 def driver():
-    """The sequencer's d_cosim driver and its model, with the compiled RTL's absolute path."""
-    vvp = ROOT / "build/rtl/lithe_seq.vvp"
-    if not vvp.exists():
-        raise MeasureError(f"{vvp} is missing; run make rtl")
-    model = f'.model lithe_seq_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"]\n'
+    """The sequencer's d_cosim driver and its model, with the verilated RTL's absolute path."""
+    library = ROOT / "build/rtl/lithe_seq_cosim.so"
+    if not library.exists():
+        raise MeasureError(f"{library} is missing; run make rtl")
+    model = f'.model lithe_seq_rtl d_cosim simulation="{library}"\n'
     return (ROOT / "benches/lithe/seq_driver.sp").read_text() + model
 
 
 def run_body(corner, code, enable, stop, data, modes=((0.0, 0),), loads=LOADS):
     """Sequencer and analog part from EN, saving SAVED into data. modes lists (time, TM)
     steps, each taken with a 100 ns edge."""
-    body = SUPPLIES + loads + driver() + "\n" + DUT + "\n"
+    body = GMIN + SUPPLIES + loads + driver() + "\n" + DUT + "\n"
     body += ("XSEQ vddl vss clk en tm0 tm1 trim0 trim1 trim2 trim3 trim4 trim5 "
              + " ".join(control_ports()) + " lithe_seq_drv\n")
     body += "Vclk clk_s vss pulse(0 {vddl} 0.5m 100n 100n 0.4999m 1m)\nRclk clk_s clk 1k\n"
