@@ -12,7 +12,7 @@ Vdd vdd vss pwl(0 {vdd} 10m {vdd} 10.01m {vdd + vstep} 15m {vdd + vstep} 15.01m 
 
 .control
 set num_threads=1
-save v(hold) v(vout) v(vdd)
+save v(hold) v(vout) v(vdd) v(vbgf)
 
 * The edges kick HOLD for about a millisecond through the buffer's input pair and come back.
 * What stays is judged from 1 ms after each edge, as the worst deviation from the level just
@@ -31,6 +31,15 @@ meas tran olow min v(vout) from=10m to=20m
 meas tran oshigh max v(vout) from=11m to=15m
 meas tran oslow min v(vout) from=11m to=15m
 meas tran vlow find v(vdd) at=9.99m
+meas tran vstart find v(vbgf) at=2.999m
+meas tran vcharged find v(hold) at=2.999m
+
+* At 0 C the operating point falls back to a transient one, so the circuit's state is
+* checked: the hold charged to VBGF, and the buffer follows it.
+if abs(vstart) > 0.1m or abs(vcharged - vstart) > 1m or abs(obefore - hbefore) > 1m
+  echo "error: the hold did not charge or the buffer does not follow (vbgf $&vstart, hold $&vcharged, vout $&obefore)"
+  quit 1
+end
 meas tran vhigh find v(vdd) at=14.99m
 let holdshift = max(max(abs(shigh - hbefore), abs(slow - hbefore)), max(abs(rhigh - hbefore), abs(rlow - hbefore))) * 1e6
 let holdmove = max(abs(hhigh - hbefore), abs(hlow - hbefore)) * 1e6
