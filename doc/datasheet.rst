@@ -10,7 +10,9 @@ refresh from a 1 kHz clock and gives the test engineer a trim mode and a hold sc
 
 During the hold a guard buffer copies HOLD onto the node between the two sampling switches
 and onto their n-wells, so the inner switch sees almost no voltage across its channel or its
-junctions and the held charge stays put.
+pMOS junctions and the held charge stays put. The HOLD-side n+ of the switch's nMOS half sits
+in the substrate, so that one junction does see the full 1.2 V. Its leakage, with whatever
+silicon adds, is what the production screen measures.
 
 Every figure below names the run that made it and says whether it comes from the schematic,
 the extracted hold core (the drawn lithe_hold with every other block on the schematic), or
@@ -60,11 +62,13 @@ Electrical characteristics
 --------------------------
 
 The figures come from ``signoff run signoff/lithe.toml`` on this tree (S: schematic blocks
-with the extracted hold core), from ``make corners`` with five fixed-seed mismatch samples of
-the whole circuit at each corner (M), from ``make crossings`` (X, doc/corners.rst), and from
-the model bench (model). Typical is tt (tt MOS and
-passives, 3.0 V, 27 C). Minimum and maximum are over tt, slow_cold (ss, wcs, 2.7 V, 0 C) and
-fast_hot (ff, bcs, 3.6 V, 70 C); droop and leakage figures are at 70 C at each corner.
+with the extracted hold core), from ``signoff run signoff/lithe_hold.toml`` (H), from ``make
+corners`` with five fixed-seed mismatch samples of the whole circuit at each corner (M), from
+``make crossings`` (X, doc/corners.rst), and from the model bench (model). Typical is tt (tt
+MOS and passives, 3.0 V, 27 C). Minimum and maximum are over tt, slow_cold (ss, wcs, 2.7 V,
+0 C) and fast_hot (ff, bcs, 3.6 V, 70 C). Droop and leakage figures are at 70 C at each corner
+unless the row says otherwise. The droop is set by a spike of about 1 ns while S2's two halves
+turn off. HOLD ends the hold within 8 uV of its level before S2 opened at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -78,16 +82,16 @@ fast_hot (ff, bcs, 3.6 V, 70 C); droop and leakage figures are at 70 C at each c
      - Limit
      - Run and source
    * - Output voltage error from 1.200 V after the trim at 27 C, two refreshes
-     - 0.06
-     - 0.06
-     - 1.04
+     - 0.04
+     - 0.04
+     - 1.03
      - mV
      - 3 at tt, 12
      - whole, S
    * - The same over 15 mismatch samples
-     - 0.04
+     - 0.15
      -
-     - 2.21
+     - 1.68
      - mV
      - 12
      - whole, M
@@ -98,66 +102,108 @@ fast_hot (ff, bcs, 3.6 V, 70 C); droop and leakage figures are at 70 C at each c
      - ppm/C
      - 100 (40 at tt, stretch)
      - tc, S
-   * - The same, worst of 10 mismatch samples at tt, and of 10 at each of the six crossings
-     - 4.1
+   * - The same, worst of 10 mismatch samples at tt, and of 10 at each of the eight crossings
+     - 5.0
      -
-     - 9.9 and 12.6
+     - 12.4 and 14.0
      - ppm/C
      - 100
      - tc, S and X
    * - Average supply current from VDD, whole circuit
-     - 2.45
-     - 2.99
-     - 3.88
+     - 2.35
+     - 2.86
+     - 3.70
      - uA
      - 4.5 at tt
      - whole, S (the limit holds at tt)
    * - Output step at a refresh, peak
+     - 0.006
      - 0.011
-     - 0.011
-     - 0.024
+     - 0.023
      - mV
      - 2
      - whole, S
    * - The same over 15 mismatch samples
      - 0.006
      -
-     - 0.032
+     - 0.023
      - mV
      - 2
      - whole, M
-   * - Droop of HOLD over a 32 ms hold with the pedestal, 70 C
-     - 0.3
-     - 5.7
-     - 7.1
+   * - Droop of HOLD over a 32 ms hold with the pedestal, worst deviation from the level before S2 opens, 70 C
+     - 14.6
+     - 18.6
+     - 25.3
      - uV
      - 500 (150 stretch)
-     - droop, extracted core
-   * - The same from the model, (Q_S2 + I_leak T_hold) / Ch
-     - 0.13
-     - 5.6
-     - 7.0
+     - droop, extracted core, S and H
+   * - The same, ten mismatch samples at tt
+     - 18.3
+     -
+     - 18.9
+     - uV
+     - 500 (the project's own)
+     - droop, extracted core, S
+   * - Pedestal, worst deviation over the 2 ms after S2 opens, 70 C
+     - 14.6
+     - 18.6
+     - 25.3
+     - uV
+     - 50 (the project's own)
+     - droop, extracted core, S and H
+   * - The droop from the model, max(abs(Q_peak), abs(Q_S2), abs(Q_S2 + I_leak T)) / Ch
+     - 12.6
+     - 15.8
+     - 20.9
      - uV
      -
-     - model (agreement at most 0.01 against 1)
+     - model (agreement 0.10 to 0.22 against 1)
+   * - Droop over a 224 ms hold at 27 C, model and extracted
+     - 12.2 and 14.3
+     - 15.4 and 18.2
+     - 20.3 and 24.6
+     - uV
+     -
+     - model (agreement 0.49 to 0.58 against 1, floor 2 uV)
+   * - Leakage into HOLD at 70 C, and at 27 C
+     - -1.27 and -0.20
+     - -1.15 and -0.18
+     - -1.07 and -0.17
+     - fA
+     -
+     - model, extracted core
+   * - HOLD shift for a 0.3 V step of VDD during a hold, from 1 ms after each edge
+     - 7.6
+     - 9.2
+     - 27.7
+     - uV
+     - 10 (the project's own, missed at fast_hot)
+     - supply, S
+   * - VOUT kick at the edges of that step, for about 1 ms
+     - 0.88
+     - 0.89
+     - 1.00
+     - mV
+     -
+     - supply, S
    * - Output noise, 0.1 to 10 Hz, estimate
-     - 25.0
-     - 26.5
-     - 28.8
+     - 24.9
+     - 26.4
+     - 28.7
      - uVrms
      - 40
      - model, from .noise and kT/C with aliasing
    * - Settling from EN to within 1 mV of the final value
-     - 1.42
-     - 1.74
-     - 2.09
+     - 1.43
+     - 1.75
+     - 2.11
      - ms
      - 5
      - startup, S
    * - Output buffer phase margin, 20 to 200 pF load
-     - 65.0
-     - 68.0
-     - 110.8
+     - 64.0
+     - 67.1
+     - 109.3
      - deg
      - 55
      - pm, S (worst at 200 pF)
@@ -169,16 +215,16 @@ fast_hot (ff, bcs, 3.6 V, 70 C); droop and leakage figures are at 70 C at each c
      - 55
      - bgloop, S
    * - Guard follower phase margin, heaviest load
-     - 90.1
      - 90.2
-     - 90.2
+     - 90.3
+     - 90.3
      - deg
      - 55
      - guardloop, S
    * - Bandgap start from BG_EN to within 0.5 mV
      - 0.045
      - 0.059
-     - 0.069
+     - 0.071
      - ms
      - 1
      - bgstart, S
@@ -199,28 +245,28 @@ fast_hot (ff, bcs, 3.6 V, 70 C); droop and leakage figures are at 70 C at each c
    * - Trim range, code 0 to code 63 at tt
      - 1.123
      -
-     - 1.275
+     - 1.274
      - V
      -
      - tc, S
    * - Buffer offset, and its drift over 0 to 70 C
-     - -0.055
-     - -0.042
-     - -0.034
+     - -0.053
+     - -0.040
+     - -0.033
      - mV
      -
-     - model (drift -0.012 to -0.014 mV)
+     - model (drift -0.012 to -0.013 mV)
    * - HOLD shift from a TM=10 entry
-     - 2.6
-     - 3.4
-     - 6.1
+     - 0.8
+     - 1.6
+     - 3.1
      - uV
      - 100 (the project's own)
      - tm10, S
    * - Hold capacitance Ch, extracted
-     - 36.2
-     - 40.2
-     - 44.2
+     - 36.6
+     - 40.6
+     - 44.6
      - pF
      -
      - model, extracted core
@@ -238,6 +284,25 @@ fast_hot (ff, bcs, 3.6 V, 70 C); droop and leakage figures are at 70 C at each c
      - ns
      - at least 0, 0
      - flow (OpenROAD, routed)
+
+Trim reach
+----------
+
+``make reach`` runs 30 fixed-seed mismatch samples of the tc bench at each corner and gives
+the spread of VOUT at code 32 and how far the trim reaches, in sigmas of VOUT at the end
+codes, with the 95 % interval of each sigma (sweeps/trim_reach.py, schematic blocks).
+
+========== ========= ==================== ================== ==================
+Corner     VOUT at   sigma at code 32     reach up           reach down
+           code 32   (95 % interval)      (sigmas)           (sigmas)
+========== ========= ==================== ================== ==================
+tt         1.1988 V  12.8 (10.2 to 17.2)  5.1 (3.8 to 6.3)   6.9 (5.2 to 8.7)
+slow_cold  1.2051 V  12.8 (10.2 to 17.2)  5.5 (4.1 to 6.9)   6.4 (4.7 to 8.0)
+fast_hot   1.1949 V  12.8 (10.2 to 17.2)  4.8 (3.6 to 6.0)   7.3 (5.4 to 9.1)
+========== ========= ==================== ================== ==================
+
+Sigma is in mV. At the top of sigma's interval the reach upwards at fast_hot is 3.6 sigma, so
+a 4 sigma reach is not shown at 95 % confidence there.
 
 Refresh sequence and test modes
 -------------------------------
@@ -293,14 +358,34 @@ codes span about 1.12 to 1.27 V at tt.
 In simulation the search over all 64 codes at 27 C leaves a residual of at most half a step,
 1.2 mV, and the TC figures below are taken after exactly that one trim.
 
+Integration
+-----------
+
+The hold core lithe_hold is drawn (layout/lithe_hold.tcl, ``make gds``), 175.6 by 186.6 um,
+and ships a LEF abstract (build/layout/lithe_hold.lef, Magic's ``lef write``) that obstructs
+every metal over the whole cell. Its array and switches lie under a TopMetal2 shield of VSS
+strips inside a TopMetal1 VSS ring, so chip wiring may pass over the cell but not through it.
+Without the shield a TopMetal2 line across the array coupled 14.7 fF into HOLD, and one
+1.2 V edge on it moved HOLD by 440 uV. Metal, active and poly fill are blocked over the cell.
+On its own the cell is 85 % TopMetal1 and 91 % Metal5 (the MIM plates), so the chip's fill must
+balance the density around it.
+
+Every pin but VSS leaves at the bottom edge. HOLD comes out on Metal2 between two GUARD lines.
+The wire from there to the buffer and guard inputs, drawn with those blocks, must keep GUARD
+beside it, so that what couples into HOLD outside the cell follows the held voltage. ATEST may
+float in normal operation.
+
 Droop screen
 ------------
 
 The kit's models show almost no leakage into HOLD, so silicon leakage is caught by the
-production screen of doc/screen.rst: two readings of ATEST 8 ms and 232 ms into a TM=10 hold
-at 70 C (or at 27 C with a factor of 19.7 on the leakage), scaled to a 32 ms hold, plus a
-50 uV pedestal allowance, against the 500 uV droop limit. ``make screen START=a.csv
-END=b.csv`` runs it on the tester's files and prints a pass or fail line a part.
+production screen of doc/screen.rst. It reads the leakage of the one junction on HOLD that
+the guard does not bootstrap, with whatever silicon adds. Two readings of ATEST are taken
+8 ms and 232 ms into a TM=10 hold at 70 C (or at 27 C with a factor of 19.7 on the
+leakage), scaled to a 32 ms hold, and a 50 uV pedestal allowance is added, against the 500 uV
+droop limit. The pedestal row holds the drawn core to that allowance. ``make screen
+START=a.csv END=b.csv`` runs it on the tester's files and prints a pass or fail line a part.
+ATEST must read from 0.6 to 1.8 V, and any other reading stops the screen with no verdict.
 
 Plots
 -----

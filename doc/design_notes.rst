@@ -99,11 +99,10 @@ Whole circuit
 -------------
 
 Cosim time reversal at EN.
-   When EN rises, every line and every block switches at once, and ngspice rejects a step
-   after Icarus has already advanced, which Icarus reports as a time reversal of 0.85 ns. Icarus
-   cannot step back. Since every sequencer event is on a CLK edge and at least half a cycle
-   apart, a shift of a few ns moves no switch. The command testbenches tolerate reversals of up
-   to 10 ns, print each as a note, and fail on a larger one.
+   When EN rises, every line and every block switches at once, and ngspice rejected a step
+   after Icarus had already advanced, which Icarus reported as a time reversal of 0.85 ns. The
+   sequencer now runs under Verilator (below, R27), which keeps no time of its own, so no
+   reversal occurs and the tolerance for them is gone.
 
 Droop testbench tolerance.
    With abstol at 1e-15 the droop testbench took over ten minutes of CPU. Only reltol and vntol
@@ -299,8 +298,9 @@ npn13G2 self-heating in the off state.
    first operating point, with EN low: the npn13G2 self-heating model returned NaN at the zero
    current of the off core ("temperature limiting function received NaN"), and gmin stepping,
    source stepping and a start with uic all failed on Q1. The diodes now run with
-   self-heating off (selft=0). At 0.25 uA a unit warms by about 2 mK (Rth 11 kK/W), which is a
-   few uV at VBG and is trimmed out with the rest.
+   self-heating off (selft=0). At 0.25 uA a unit warms by about 2 mK (Rth 11 kK/W). Through
+   the core's gain of 9.8 from dVBE to VBG that is about 34 uV at VBG, constant over the
+   corners to within a few uV, so it is trimmed out with the rest.
 
 Core bias through the cascode.
    The cascode on the core's bias output puts XMBG at 0.15 to 0.19 V of drain voltage against
@@ -369,6 +369,169 @@ kT/C counted once.
    and adds kT/C of the measured Ch at the corner's temperature with the share of a held white
    sequence that falls from 0.1 to 10 Hz (0.75 in rms). Rs comes from the low-frequency end of
    its own share, 4kT Rs, and the folding runs out to ten times the Rs Ch corner.
+
+Repairs after sign-off
+----------------------
+
+Droop figure let the pedestal and the leakage cancel (R17).
+   The droop bench printed HOLD at the end of the hold less HOLD before S2 opened, so at
+   fast_hot a pedestal of +1.35 uV and a leakage loss of 1.0 uV read 0.32 uV. The droop is now
+   the worst deviation of HOLD from its level before S2 opens over the whole 32 ms, and the
+   pedestal the same over the 2 ms that take in S2, S1 and G. Read that way the figure is set
+   by a spike of about 1 ns while the nMOS and pMOS halves of S2 turn off at different moments
+   (15 to 25 uV at its top, settled within a microsecond). It held with reltol and vntol ten
+   times tighter (10.384 against 10.382 uV at tt, on an earlier draw of the core), and with
+   the step halved and with trap (under 0.02 uV in every run of the droop bench). The bench also held VBGF at the held level through the hold, where the core
+   pulls it to VSS once BG_EN falls. The core's source now falls to VSS with G's closing, and
+   the deck fails if VBGF is not at VSS at the end of the hold.
+
+GUARD kicks carried into HOLD by the guard's pair.
+   With the guard's input pair moved into a well on its tail (R26, below) the droop at tt rose
+   from 25 to 59 uV. Each switch edge kicks the GUARD wells by about 40 mV for a microsecond,
+   TAIL follows GUARD through the diode side of the pair, and the input device's
+   gate-to-well charge now carries the kick into HOLD. A 0.5 pF cap_cmim on the guard's output
+   holds the kicks to a few mV, and the droop at tt came down to 18 uV in the same run. The
+   guard's phase margin stays at 90 degrees, and the start-up bench settles in 1.75 ms at tt
+   and 2.11 ms at slow_cold.
+
+HOLD followed the supply (R26).
+   A 0.3 V step of VDD during a hold moved HOLD by 210 uV at tt. The guard's input pair sat in
+   a well on VDD, so its gate-to-well charge moved with the supply. In a well on its tail, the
+   same step moved HOLD by 21.6 uV. What was left came from the buffer's input pair, about
+   1 pF from HOLD to the buffer's tail. Its VSG follows the tail current, and the tail current
+   followed VDD because the drains of the bias outputs sit a VSG below VDD. With an ideal
+   current into the buffer's bias the shift fell to 2.1 uV, and with an ideal tail as well to
+   0.9 uV. The guard and buffer outputs of lithe_bias are now cascoded like the core's, which
+   gives 9.2, 7.6 and 27.7 uV at tt, slow_cold and fast_hot (``signoff run
+   signoff/lithe.toml``, schematic drivers, extracted hold core). At fast_hot the bias core
+   itself moves 1.2 % for 0.3 V. A third attempt cascoded its mirror and its degenerated device (with an
+   ideal cascode bias, a scratch run) and reached 16.8 uV, still above the 10 uV of the
+   supply_hold_shift row, so it was not built and the row stays open with 27.7 uV. The edges
+   themselves kick HOLD by up to 90 uV for about a millisecond and VOUT by up to 1 mV, through
+   the same pair. The row judges what is left from 1 ms after each edge.
+
+HOLD charged at the cold corner (R25).
+   In the whole bench at slow_cold, HOLD rose 11.5 uV from 39 to 66 ms, about 17 fA into
+   40 pF, at 0 C where the kit's leakage is least. The rise held with reltol ten times
+   tighter, with the step halved and with trap (11.48, 11.51 and 11.51 uV), so it was no
+   integration error. Zero-volt sources in series with every device on HOLD (both halves of
+   S2, the guard's input and the buffer's input) read 3 fA together. ATEST, which floats in
+   normal operation, climbed 29 mV over the same time. With ATEST held at node 0 the rise was
+   gone (-0.05 uV), and so it was with gmin at 1 fS in place of ngspice's 1 pS (-0.05 uV, and
+   ATEST moved 0.1 mV). Node 0 of the whole-circuit decks sits at the held level, so gmin pulls
+   a floating node near VSS, such as ATEST, with about 1.2 pA. We did not isolate the path by
+   which ATEST reached HOLD. The whole-circuit decks now run with gmin at 1 fS. HOLD then moves
+   -0.12, -0.05 and -0.90 uV from 39 to 66 ms at tt, slow_cold and fast_hot, and the refresh
+   step at slow_cold fell from 0.012 to 0.006 mV (``signoff sim signoff/lithe.toml whole``).
+
+Crossings left out (R23).
+   whole and tm10 now run at fast_hot_low and ff_wcs, and two corners at 3.6 V and 0 C with
+   VDDL at 1.08 V (sf and ss MOS) hold the level shifters' worst case. There the shifters'
+   outputs leave the rails by at most 7.6 mV above VDD and 12.3 mV below VSS over all eight
+   crossings, and every edge lands within 5.7 ns of its logic line. The overshoot to 3.77 V
+   in 80 ns was not seen: the 80 ns is the time from the start of CLK's 100 ns edge. Above
+   VDD, PULL couples into OUT through the output pMOS's 2.2 fF gate-drain capacitance as OUT
+   starts to fall, and below VSS PULLB does the same into OUTB. At 0.1 V beyond a rail a drain
+   junction with its reversed channel draws 0.25 nA at ff and 70 C, which sets the rows' limit.
+   No size was changed. The droop crossings had always simulated the extracted core, but
+   signoff marks a run schematic when any block of the bench is a schematic, and the page
+   copied that label. sweeps/corners_doc.py now names the extracted blocks from each run's
+   netlist. Every row is met at every crossing (doc/corners.rst).
+
+Trim reach stated in sigmas (R22).
+   Taken sample by sample, the reach above code 32 at fast_hot was 3.9 sigma in the runs of
+   R11. make reach (``signoff sim signoff/lithe.toml tc --samples 30`` at each corner, then
+   sweeps/trim_reach.py) now states the reach as the distance of the mean VOUT at code 63
+   above 1.200 V in sigmas of VOUT at code 63, and the same below at code 0, each with the 95 %
+   interval of sigma from 30 samples (chi-square, 29 degrees of freedom). On this tree VOUT at
+   code 32 spreads by 12.8 mV sigma at every corner (10.2 to 17.2 mV), and the reach upwards is
+   5.1, 5.5 and 4.8 sigma at tt, slow_cold and fast_hot, 3.8, 4.1 and 3.6 sigma at the top of
+   sigma's interval. Downwards it is 6.9, 6.4 and 7.3 sigma. The sigma is lower than the
+   16.0 mV of R11. The netlist has gained devices since (the bias cascodes), and each family's
+   draws come from one seeded stream in netlist order, so these are other samples of the same
+   spread. The core stays centred at 1.200 V, and the figures stand as they are.
+
+Model droop was the droop bench again (R20).
+   The model took its charge and leakage from the droop bench's own circuit with HOLD held by
+   a source, so it agreed by construction: doubling Ch, doubling the charge or flipping the
+   leakage's sign all still passed, and no test imported benches/model.py. The model now takes
+   Q_S2 and the peak charge of S2's edge from a 1.2 ms run of lithe_hold alone (HOLD and GUARD
+   held at the held level, MID on VBGF through S1 and Rs), I_leak from the operating point of
+   the hold state and Ch from an AC run of the same cell, and its droop is the largest of
+   |Q_peak|, |Q_S2| and |Q_S2 + I_leak T| over Ch. With MID held by a source the first try
+   gave a peak of 0.24 fC where the droop bench showed 18 uV. MID is a light node behind Rs,
+   so most of S2's channel charge goes to HOLD, and G had been left closed in the edge run. With
+   MID on Rs and G open, as in a refresh, the model gives 15.8, 12.6 and 20.9 uV at tt,
+   slow_cold and fast_hot against 18.6, 14.6 and 25.3 uV from the extracted droop bench
+   (``signoff run signoff/lithe.toml``, agreement 0.14, 0.10 and 0.22). It leaves out the
+   GUARD kicks that reach HOLD through the guard's pair, which make up most of the rest: with
+   GUARD held by a source in a scratch run of the droop bench at tt, the spike fell from 18.0
+   to 15.8 uV. The model also predicts a 224 ms hold at 27 C, the
+   screen's case, and a row of our own compares it with the extracted droop bench run for
+   that hold, against a floor of 2 uV: 15.4, 12.2 and 20.3 uV against 18.2, 14.3 and 24.6 uV
+   (agreement 0.51, 0.49 and 0.58). The refresh-step line of make model is left
+   out, because the model has no term for what sets the step.
+
+Screen's factor for a cold reading.
+   The kit's leakage into HOLD is 1.07 to 1.27 fA at 70 C and 0.17 to 0.20 fA at 27 C in the
+   model's runs, a ratio of about 6. The screen multiplies a 27 C reading by 19.7 (doubling
+   every 10 C), so it fails a part earlier than the kit's models would, which is the safe
+   side. It stays as it is.
+
+HOLD open to chip wiring (R19).
+   The top plates were the cell's top metal, and a TopMetal2 line across the array coupled
+   14.7 fF into HOLD (440 uV of droop at tt with one 1.2 V edge on it). The core is now
+   shielded with VSS TopMetal2 strips, 4.6 um wide at a 7 um pitch, since a solid TopMetal2
+   plate fails Slt.c. A TopMetal1 VSS ring keeps TopMetal1 wires beside the cell off HOLD, and
+   HOLD leaves at the bottom edge between GUARD lines under a GUARD cover where the metal4
+   buses cross. The LEF abstract obstructs every metal over the whole cell. With the shield,
+   Magic finds no coupling into HOLD from a TopMetal2 or TopMetal1 wire beside the cell. A
+   TopMetal2 line through a 6 um channel cut in the shield would still couple 8.8 fF (260 uV),
+   which is what the obstruction prevents (tests/wires, extracted test copies).
+
+No-fill markers and extraction.
+   Magic reads the per-metal no-fill layers back as tiles on the metal planes and drops the
+   coupling across them (HOLD to GUARD 1.90 fF read as 63 aF). Activ:nofill read over the
+   devices cut the gates, and LVS failed. Metal fill is blocked by NoMetFiller over the cell,
+   and Activ:nofill and GatPoly:nofill cover everything but the switch row, where AFil.c and
+   GFil.d keep fill out anyway. Every extracted capacitance agrees with a marker-free copy
+   within 1 %. On its own the cell is 85 % TopMetal1 and 91 % Metal5 (the MIM plates), above the
+   kit's chip-wide limits, so the chip has to balance the density around it.
+
+Pedestal fault (R18).
+   S2B's gate wire run on TopMetal1 for 23 um beside the HOLD bar adds 2.2 fF from S2B to HOLD
+   against 28 aF as drawn, and a pedestal of 199 to 323 uV. The droop row still passes it, and
+   the pedestal row catches it at every corner (tests/faults/s2b_beside_hold.patch).
+
+Screen verdicts on bad readings (R21).
+   The screen took any number that Python reads, nan and inf included. Its time checks were
+   written as "outside the tolerance", and a comparison with nan is false, so a nan time
+   passed them. ATEST had no range, so readings in mV failed a good part (71479 uV) and readings
+   in kV passed a failing one. Every number must now be finite and ATEST must read from 0.6 to
+   1.8 V, the time checks are written as "within", and a bad value stops the screen with exit 2
+   and no verdict. The test parts never rose and were always read at the nominal 224 ms, so a
+   signed droop or the nominal gap left the tests green. Part R1 rises 3.5 mV (550.0 uV, FAIL)
+   and part G1 is read 223 ms apart (501.30 uV, FAIL, where the nominal gap gives 499.29 uV).
+
+Folded core noise without a test (R20).
+   A band-limited white core through the whole estimate, with B Ts = 209.5 so that equation
+   2.14 of A Sampled Voltage Reference (section 2.5.1) holds exactly, now pins the core term
+   to 0.1 % (6.07 uV). Dropping the folding gives 0.315 uV and fails it. The folding itself
+   stops at ten times the Rs Ch corner, which leaves a white core through one pole about 3 % low
+   (R5).
+
+Icarus deadlock in d_cosim (R27).
+   ngspice's Icarus shim runs Icarus in a second thread, and the hand-over between the two
+   threads can lose a wakeup. Four whole-circuit runs in clean-clone CI stopped after 1 to 7 s
+   of CPU and slept until killed, with both threads waiting inside ivlng.so. The sequencer now
+   runs in d_cosim as a Verilator library built by ngspice's vlnggen (make rtl), in the
+   simulator's own thread. With EN low from time zero the asynchronous reset would see no edge
+   in Verilator and the sequencer would start with S1 and S2 open, so it is built with
+   --x-initial-edge and resets at once, as under Icarus. vlnggen names the library after the
+   first source ending in .v and exits 0 when Verilator fails, so make rtl links the wrapper
+   under a .v name and checks that the library exists. On the same netlist the whole bench at
+   tt wrote a byte-identical waveform file under both simulators, and every one of the 26
+   outputs matched over 520 ms of EN, TM=10, TM=01 and a trim change.
 
 Sequencer
 ---------

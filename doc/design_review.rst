@@ -7,8 +7,10 @@ X2. R11 to R16 come from a review of the first whole circuit, its netlists, wave
 bench runs. The plan change that answers them (doc/plan_change.rst: a six-bit trim on a 4:32
 diode array, Rs of 6 MOhm, the core's bias steered while it is off, the droop bench at the
 held level) was reviewed before it was built by a reviewer who had only the specification and
-the changed plan, with hand calculation and a few scratch runs, and that added X3 to X7. Each
-finding below held and was fixed in the plan or the design. The last column names the test
+the changed plan, with hand calculation and a few scratch runs, and that added X3 to X7. R17
+to R27 come from a review of the signed-off IP (netlists, the extracted core, the model, the
+screen and the waveforms). Each finding below held and was fixed in the plan or the design,
+or stays open on signoff/pending where its row says so. The last column names the test
 or run that covers it and says whether it exists yet.
 
 .. list-table::
@@ -188,3 +190,93 @@ or run that covers it and says whether it exists yet.
      - Codes 0, 32 and 63 are run as drawn and with each closed switch shorted, against the
        0.4 mV budget.
      - That pair of runs at slow_cold and fast_hot: 0.27 mV at worst (run, recorded).
+   * - R17
+     - The droop was HOLD at the end less HOLD before S2 opened, so a +1.35 uV pedestal and a
+       1.0 uV leakage loss read 0.32 uV at fast_hot. VBGF was held at the held level through
+       the hold, and no droop run had mismatch.
+     - serious
+     - Droop and pedestal are the worst deviation of HOLD over their windows. The core's source
+       falls to VSS with BG_EN. A droop row of our own runs ten fixed-seed mismatch samples.
+     - The droop, droop_mismatch and pedestal rows (exist). Convergence with the step halved,
+       with trap and with reltol ten times tighter (run, recorded).
+   * - R18
+     - Nothing held the pedestal that the screen's 50 uV allowance assumes. 1 fF from HOLD to
+       S2B gives 81 uV, and the droop row passes.
+     - serious
+     - A pedestal row of our own, 50 uV at every corner on the extracted core, in both
+       configurations.
+     - The pedestal row (exists) and the planted fault s2b_beside_hold, S2B's gate wire run
+       beside the HOLD bar, caught by it at every corner (199 to 323 uV).
+   * - R19
+     - HOLD was the cell's top metal. A TopMetal2 line across the array coupled 14.7 fF and a
+       1.2 V edge on it moved the droop to 441 uV at tt.
+     - serious
+     - TopMetal2 VSS shield in strips, TopMetal1 VSS ring, HOLD out at the edge between GUARD
+       lines, fill blocked over the cell, and a LEF abstract that obstructs every metal.
+     - signoff's lef check in signoff/lithe_hold.toml (exists). The test-wire extractions of
+       tests/wires with and without the shield (run, recorded).
+   * - R20
+     - The model's droop came from the droop bench's own circuit, so it agreed by
+       construction, and no test imported benches/model.py. Dropping the folding of the core
+       left the noise tests green.
+     - serious
+     - Q_S2, its peak, I_leak and Ch come from runs of lithe_hold alone. The model also
+       predicts a 224 ms hold at 27 C, compared with the extracted bench. The refresh-step line
+       is left out.
+     - The model_droop and model_droop_long rows (exist). tests/test_model_bench.py (Ch
+       doubled, temperature in C) and the band-limited white case of tests/test_noise.py
+       (exist).
+   * - R21
+     - The screen gave verdicts on nan, inf and readings in mV or kV, and its tests did not
+       see a lost sign or the nominal gap used for the measured one.
+     - serious
+     - Every number must be finite, ATEST must read from 0.6 to 1.8 V, and the time checks
+       fail on nan. New test parts rise, or are read 1 ms off the nominal gap.
+     - tests/test_screen.py with the files of tests/cases/screen (exist).
+   * - R22
+     - The 4 sigma trim reach was 3.9 sigma at fast_hot, taken sample by sample.
+     - minor
+     - Stated as it is, with each sigma's 95 % interval from 30 samples (doc/datasheet.rst).
+     - make reach, sweeps/trim_reach.py with tests/test_trim_reach.py (exist).
+   * - R23
+     - The crossings left out whole and tm10 at fast MOS with 2.7 V or with slow passives, ran
+       the droop on the schematic, and had no corner for the level shifters' worst case.
+     - minor
+     - make crossings adds whole and tm10 at fast_hot_low and ff_wcs, and sf and ss at 3.6 V,
+       0 C with VDDL at 1.08 V, where seqtest now prints the level shifters' excursions
+       beyond the rails and their delay. The droop crossings were already extracted and only
+       labelled schematic. The overshoot to 3.77 V did not appear (7.6 mV at most).
+     - make crossings with the rows crossing_ls_over_vdd, crossing_ls_under_vss and
+       crossing_ls_delay, recorded in doc/corners.rst: every row met at every crossing.
+   * - R24
+     - The README named .ci/run as the main job, the documents said S2 sees almost no voltage
+       where its nMOS drain junction sees 1.2 V, and the self-heating left out was called a
+       few uV.
+     - minor
+     - The README gives make typ and make test, the documents name the junction that the
+       screen measures, and the self-heating is given as 34 uV at VBG.
+     - Read once against the netlists (done).
+   * - R25
+     - HOLD rose 11.6 uV from 39 to 66 ms at slow_cold in the whole bench, about 17 fA.
+     - minor
+     - Not leakage: gmin of 1 pS to a node 0 at the held level pulled the floating ATEST up
+       1 V/s, and HOLD moved with it. The whole-circuit decks run with gmin at 1 fS.
+     - Runs with ATEST held and with gmin at 1 fS (run, recorded), and the whole bench at every
+       corner (exists).
+   * - R26
+     - A 0.3 V step of VDD moved HOLD by 209 uV at tt through the gate-to-well charge of the
+       guard's input pair.
+     - serious
+     - The guard's pair sits in a well on its tail, the guard and buffer bias outputs are
+       cascoded, and a 0.5 pF output capacitor keeps the switch kicks on GUARD out of HOLD.
+       fast_hot still moves 27.7 uV.
+     - The supply_hold_shift row of our own, 10 uV at every corner (exists, open at fast_hot on
+       signoff/pending after three attempts).
+   * - R27
+     - The Icarus shim of d_cosim lost a wakeup between its two threads, and whole-circuit runs
+       hung CI.
+     - serious
+     - The sequencer runs in d_cosim as a Verilator library built by ngspice's vlnggen, in the
+       simulator's own thread.
+     - tests/test_cosim_driver.py (exists), the whole and tm10 benches in every CI run, and a
+       byte-identical whole run at tt under both simulators (run, recorded).

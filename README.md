@@ -7,7 +7,7 @@ patch ADC. The IP runs from a 2.7 to 3.6 V cell over 0 to 70 C and averages unde
 sequencer on the 1.2 V always-on rail runs the refresh from a 1 kHz clock.
 
 Every analog block is a hand-written transistor circuit in spice/, the sequencer's RTL acts on
-it through ngspice's d_cosim under Icarus, and the hold core lithe_hold is drawn from the
+it through ngspice's d_cosim as a Verilator library, and the hold core lithe_hold is drawn from the
 kit's device generators (layout/lithe_hold.tcl, doc/lithe_hold.png) and simulated from its
 extracted netlist. A Python model of noise and droop is checked against the transistors, the
 sequencer has a self-checking bench and goes through the kit's OpenROAD flow, and a production
@@ -33,7 +33,9 @@ droop screen reads the hold on the tester. doc/datasheet.rst is the integrator's
 ```
 
 S1, S2 and G are T-gates (spice/lithe_hold.sp), and the pMOS wells of S1 and S2 sit on GUARD,
-so during the hold the inner switch S2 has almost no voltage across its channel or junctions.
+so during the hold the inner switch S2 has almost no voltage across its channel and its pMOS
+junctions. Its nMOS half is the exception: the HOLD-side n+ of that half sits in the substrate,
+so that junction sees the full 1.2 V, and its leakage is what the production screen measures.
 spice/lithe_analog.sp joins the blocks and the thirteen level shifters.
 
 ## Pins
@@ -84,48 +86,63 @@ after EN has passed a two-stage synchroniser.
 | fast_hot | ff | bcs | 3.6 V | 1.32 V | 70 C |
 
 The droop rows run at 70 C at every corner. `make crossings` adds fast and hot at 2.7 V,
-slow MOS with fast passives and the reverse, and sf and fs at 3.6 V with VDDL at 1.08 V
-(doc/corners.rst).
+slow MOS with fast passives and the reverse, sf and fs at 3.6 V with VDDL at 1.08 V, and sf
+and ss at 3.6 V and 0 C with VDDL at 1.08 V for the level shifters, and runs the whole circuit
+and tm10 at the two fast crossings (doc/corners.rst).
 
 ## Results
 
-Figures from `signoff run signoff/lithe.toml` on this tree (build/signoff/lithe/spec, from a
-CI-like run before landing), with every block on the schematic except the hold core, which is
-simulated from its extracted layout. doc/datasheet.rst gives them as minimum, typical and
-maximum with the mismatch runs. The tc_mismatch figure is the worst of ten fixed-seed
-samples at tt. Each row is judged by signoff, whose last line is the verdict; only SIGNOFF
-PASS is signed off.
+`signoff run signoff/lithe.toml` on this tree ends SIGNOFF OPEN: every row is met at every
+corner except supply_hold_shift, a row of our own, which misses at fast_hot (27.7 uV against
+10 uV) and stands on signoff/pending after three recorded attempts (doc/design_notes.rst).
+`signoff run signoff/lithe_hold.toml` ends SIGNOFF PASS (zero DRC errors, an LVS match, the
+LEF abstract, and the droop and pedestal rows on the extracted core). Only SIGNOFF PASS is
+signed off. Every block is simulated from its schematic except the hold core, which is
+simulated from its extracted layout. doc/datasheet.rst gives the figures as minimum, typical
+and maximum with the run that made each, and doc/corners.rst the mismatch runs and the
+crossings.
 
-| Row (bench) | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| function_typ, function: VOUT error after trim (whole) | 3 mV at tt, 12 mV | 0.06 mV | 1.04 mV | 0.63 mV | met |
-| supply_current: average cell current (whole) | 4.5 uA at tt | 2.99 uA | | | met |
-| refresh_step: VOUT step at a refresh (whole) | 2 mV | 0.011 mV | 0.013 mV | 0.024 mV | met |
-| trim code found at 27 C (whole) | | 32 | 29 | 34 | |
-| settle: VOUT within 1 mV from EN (startup) | 5 ms | 1.74 ms | 2.09 ms | 1.42 ms | met |
-| droop: 32 ms hold at 70 C, extracted core (droop) | 500 uV | 5.7 uV | 7.1 uV | 0.3 uV | met |
-| droop_stretch | 150 uV | 5.7 uV | 7.1 uV | 0.3 uV | met (stretch) |
-| tc: box TC after one trim at 27 C (tc) | 100 ppm/C | 5.4 ppm/C | 7.8 ppm/C | 3.5 ppm/C | met |
-| tc_mismatch: worst of 10 samples at tt (tc) | 100 ppm/C | 9.9 ppm/C | | | met |
-| tc_stretch | 40 ppm/C at tt | 5.4 ppm/C | | | met (stretch) |
-| phase_margin, worst of 20, 63, 200 pF (pm) | 55 deg | 68.0 deg | 70.8 deg | 65.0 deg | met |
-| bandgap_pm (bgloop) | 55 deg | 66.1 deg | 69.0 deg | 62.3 deg | met |
-| guard_pm (guardloop) | 55 deg | 90.2 deg | 90.2 deg | 90.1 deg | met |
-| bandgap_start (bgstart) | 1 ms | 0.059 ms | 0.069 ms | 0.045 ms | met |
-| bias_start (biasstart) | 1 ms | 0.002 ms | 0.002 ms | 0.002 ms | met |
-| tm10_hold_shift, the project's own row (tm10) | 100 uV | 3.4 uV | 2.6 uV | 6.1 uV | met |
-| noise, 0.1 to 10 Hz, estimate (model) | 40 uV | 26.5 uV | 25.0 uV | 28.8 uV | met |
-| model_droop: agreement with the extracted droop (model) | 1 | 0.005 | 0.003 | 0.010 | met |
-| logic_bench, logic_reset: failed checks, unknowns (logic) | 0, 0 | 0, 0 | | | met |
-| flow_slack, flow_route: slack, violations (flow) | 0 ns, 0 | 0.115 ns, 0 | | | met |
+| Row (bench) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| function, refresh_step (whole) | met | met | met |
+| function_typ, supply_current (whole) | met | | |
+| settle (startup) | met | met | met |
+| droop, droop_stretch, pedestal (droop, extracted core) | met | met | met |
+| droop_mismatch, ten samples (droop, extracted core) | met | | |
+| supply_hold_shift, the project's own (supply) | met | met | missed, pending |
+| tc (tc) | met | met | met |
+| tc_stretch, tc_mismatch, ten samples (tc) | met | | |
+| phase_margin, bandgap_pm, guard_pm (pm, bgloop, guardloop) | met | met | met |
+| bandgap_start, bias_start (bgstart, biasstart) | met | met | met |
+| tm10_hold_shift, the project's own (tm10) | met | met | met |
+| noise, model_droop, model_droop_long (model) | met | met | met |
+| logic_bench, logic_reset, flow_slack, flow_route (logic, flow) | met | | |
 
-The model's figures are estimates from block runs (doc/datasheet.rst has the parts). The logic
-bench makes 18.4 million checks over eight seeds, and the flow times the routed sequencer at
-the slow and fast Liberty corners with a 5 % derate. `signoff run signoff/lithe_hold.toml` judges the drawn core alone: zero
-DRC errors, an LVS match and the droop row on its extracted netlist, with SIGNOFF PASS. The
-droop, whole, startup and tm10 benches put their ground at the held level, because a floating
-40 pF node at 1.2 V drifts in ngspice by 0.1 to 20 mV a hold for numerical reasons
-(doc/design_notes.rst). The longer sweeps are in doc/corners.rst.
+The droop, supply, whole, startup and tm10 benches put node 0 at the held level, because a
+floating 40 pF node at 1.2 V drifts in ngspice by 0.1 to 20 mV a hold for numerical reasons,
+and the whole-circuit decks set gmin to 1 fS so that it pulls no floating node towards that
+level (doc/design_notes.rst).
+
+## Benches
+
+Each bench is named in signoff/lithe.toml (or signoff/lithe_hold.toml) and runs with
+`signoff sim signoff/lithe.toml BENCH --corner tt`. A change to a block goes with a run of the
+benches that hold it.
+
+| Bench | File | What it runs and measures | Rows |
+|---|---|---|---|
+| whole | benches/whole.py | trim search, then 75 ms of the whole circuit and sequencer from EN: output error, refresh step, supply current | function_typ, function, supply_current, refresh_step |
+| startup | benches/startup.py | the whole circuit from EN at two phases against CLK: settling | settle |
+| tm10 | benches/tm10.py | TM=10 entered mid-hold, from TM=01 and in cycles 0 to 2: HOLD shift | tm10_hold_shift |
+| droop | benches/droop.sp | the hold core with its drivers over a 32 ms hold at 70 C: droop and pedestal | droop, droop_stretch, droop_mismatch, pedestal |
+| supply | benches/supply.sp | the same circuit with a 0.3 V step of VDD during the hold: HOLD shift | supply_hold_shift |
+| tc | benches/tc.sp | core, hold and buffer in the TM=01 state over 0 to 70 C after a trim at 27 C | tc, tc_mismatch, tc_stretch |
+| pm, bgloop, guardloop | benches/pm.sp, bgloop.sp, guardloop.sp | loop gain of the buffer, the core and the guard | phase_margin, bandgap_pm, guard_pm |
+| bgstart, biasstart | benches/bgstart.sp, biasstart.sp | start-up of the core and of the bias | bandgap_start, bias_start |
+| model | benches/model.py | noise from .noise, droop from runs of lithe_hold alone, against the droop bench at 32 ms and 70 C and at 224 ms and 27 C | noise, model_droop, model_droop_long |
+| logic | benches/logic.py | the sequencer's self-checking bench and reset test in Icarus | logic_bench, logic_reset |
+| flow | benches/flow.py | the sequencer through the kit's OpenROAD flow | flow_slack, flow_route |
+| coretc, corenoise, seqtest | benches/*.sp | design runs of the core and of the sequencer through the level shifters | none |
 
 ## Tools the project needs
 
@@ -133,7 +150,7 @@ droop, whole, startup and tm10 benches put their ground at the held level, becau
   the corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
   means that everything that failed is on signoff/pending, the list of what is not met or
   not built yet.
-- ngspice 45 with OSDI and the d_cosim code model for Icarus (ivlng), Icarus Verilog 13,
+- ngspice 45 with OSDI, the d_cosim code model and its vlnggen script, Verilator 5.046, Icarus Verilog 13,
   Magic, netgen and KLayout, Yosys and OpenROAD with the stock flow under /opt/orfs/flow
   (or `$FLOW_HOME`), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), GNU make and
   Python 3 with the packages of requirements.txt.
@@ -141,16 +158,21 @@ droop, whole, startup and tm10 benches put their ground at the held level, becau
 ## A fresh machine
 
 ```
-bash .ci/run     # the main job: builds the RTL and the hold core's layout, prints signoff/pending, runs signoff run on every configuration, then the tests
-make test        # the tests alone: the sequencer's Icarus benches and the Python tests
+make typ         # the main job: the whole circuit at typical, with the trim search, each refresh, the output error, the refresh step and the supply current
+make test        # the tests: the sequencer's Icarus benches and the Python tests
 ```
+
+`bash .ci/run` is what CI runs: it builds the RTL and the hold core's layout, prints
+signoff/pending, runs `signoff run` on every configuration and then `make test`.
 
 `make typ` runs the whole circuit at typical and prints the trim search, each refresh as it
 is judged, the output error, the refresh step and the supply current. `make layout` draws the
-hold core, extracts it and runs DRC, LVS and the droop bench on it. `make model` runs the
+hold core and its LEF abstract, extracts it and runs DRC, LVS, the LEF check and the droop
+bench on it. `make model` runs the
 model at every corner and prints its terms beside the whole bench's figures. `make screen
 START=a.csv END=b.csv` runs the production droop screen (doc/screen.rst). `make corners` and
-`make crossings` run the longer sweeps and write doc/corners.rst, and `make plots` remakes the
+`make crossings` run the longer sweeps and write doc/corners.rst, `make reach` prints the
+trim's reach in sigmas from 30 mismatch samples a corner, and `make plots` remakes the
 datasheet's plots.
 
 ## Layout of the repository
@@ -163,11 +185,12 @@ datasheet's plots.
 - model/: the model of noise and droop, and the table of make model.
 - screen/: the production droop screen.
 - flow/: the sequencer's run through the kit's OpenROAD flow.
-- signoff/: lithe.toml and lithe_hold.toml (benches and cells), their locked limits files, and
-  pending.
-- sweeps/: the configurations of make corners and make crossings and the writer of
-  doc/corners.rst.
+- signoff/: lithe.toml and lithe_hold.toml (benches and cells), their locked limits files, the
+  locked limits of the bandgap core that is drawn next, and pending.
+- sweeps/: the configurations of make corners and make crossings, the writer of
+  doc/corners.rst, and the trim-reach table of make reach.
 - tests/: the sequencer's Icarus benches, the Python tests, the screen's test files
-  (tests/cases) and the planted faults.
+  (tests/cases), the planted faults, and the test-wire runs of the hold core's shield
+  (tests/wires).
 - doc/: datasheet.rst with its plots (doc/plots, each with its script), design_review.rst,
   design_notes.rst, plan_change.rst, corners.rst, screen.rst and the drawn hold core.
