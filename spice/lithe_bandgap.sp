@@ -18,8 +18,9 @@ XMPBSD IB EN pbd VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * separately and only repeated units average it. The 36 units form one 6 by 6
 * common-centroid array.
 * Self-heating is off (selft=0). A unit warms by about 2 mK at 0.25 uA, about 34 uV at VBG
-* through the core's gain of 9.8, constant and trimmed out, while the model's self-heating returns NaN at the zero current of the off state and
-* stops the operating point of whole-circuit runs in some mismatch samples.
+* through the core's gain of 9.8, constant and trimmed out, while the model's self-heating
+* returns NaN at the zero current of the off state and stops the operating point of
+* whole-circuit runs in some mismatch samples.
 XQA1 a a VSS VSS npn13G2 Nx=1 selft=0
 XQA2 a a VSS VSS npn13G2 Nx=1 selft=0
 XQA3 a a VSS VSS npn13G2 Nx=1 selft=0
