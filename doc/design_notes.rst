@@ -408,7 +408,9 @@ HOLD followed the supply (R26).
    ideal cascode bias, a scratch run) and reached 16.8 uV, still above the 10 uV of the
    supply_hold_shift row, so it was not built and the row stays open with 27.7 uV. The edges
    themselves kick HOLD by up to 90 uV for about a millisecond and VOUT by up to 1 mV, through
-   the same pair. The row judges what is left from 1 ms after each edge.
+   the same pair. The row judges what is left from 1 ms after each edge. The fast_hot figure
+   held with the step halved and with trap (27.672 and 27.684 against 27.671 uV, run once by
+   hand).
 
 HOLD charged at the cold corner (R25).
    In the whole bench at slow_cold, HOLD rose 11.5 uV from 39 to 66 ms, about 17 fA into
@@ -469,7 +471,9 @@ Model droop was the droop bench again (R20).
    to 15.8 uV. The model also predicts a 224 ms hold at 27 C, the
    screen's case, and a row of our own compares it with the extracted droop bench run for
    that hold, against a floor of 2 uV: 15.4, 12.2 and 20.3 uV against 18.2, 14.3 and 24.6 uV
-   (agreement 0.51, 0.49 and 0.58). The refresh-step line of make model is left
+   (agreement 0.51, 0.49 and 0.58). The 224 ms run at tt held with the step halved and with
+   trap (18.175 and 18.173 against 18.172 uV), checked once by hand since the model bench
+   runs it with gear alone. The refresh-step line of make model is left
    out, because the model has no term for what sets the step.
 
 Screen's factor for a cold reading.
