@@ -119,7 +119,8 @@ def figures(log, prefix):
 
 def hold_terms(corner, temp):
     """Charge, peak charge, leakage and Ch of lithe_hold alone at temp."""
-    log = corner.run(f"hold_{temp:g}", corner.deck(f"model hold runs at {temp:g} C", HOLD, temp=temp))
+    deck = corner.deck(f"model hold runs at {temp:g} C", HOLD, temp=temp)
+    log = corner.run(f"hold_{temp:g}", deck)
     check = figures(log, "check")
     for name in ("charge_c", "peak_c", "leakage_a", "capacitance_f"):
         if name not in check:

@@ -31,16 +31,17 @@ meas tran olow min v(vout) from=10m to=20m
 meas tran oshigh max v(vout) from=11m to=15m
 meas tran oslow min v(vout) from=11m to=15m
 meas tran vlow find v(vdd) at=9.99m
+meas tran vhigh find v(vdd) at=14.99m
 meas tran vstart find v(vbgf) at=2.999m
 meas tran vcharged find v(hold) at=2.999m
 
 * At 0 C the operating point falls back to a transient one, so the circuit's state is
 * checked: the hold charged to VBGF, and the buffer follows it.
 if abs(vstart) > 0.1m or abs(vcharged - vstart) > 1m or abs(obefore - hbefore) > 1m
-  echo "error: the hold did not charge or the buffer does not follow (vbgf $&vstart, hold $&vcharged, vout $&obefore)"
+  echo "error: the hold did not charge or the buffer does not follow"
+  echo "(vbgf $&vstart, hold $&vcharged, vout $&obefore)"
   quit 1
 end
-meas tran vhigh find v(vdd) at=14.99m
 let holdshift = max(max(abs(shigh - hbefore), abs(slow - hbefore)), max(abs(rhigh - hbefore), abs(rlow - hbefore))) * 1e6
 let holdmove = max(abs(hhigh - hbefore), abs(hlow - hbefore)) * 1e6
 let voutshift = max(abs(oshigh - obefore), abs(oslow - obefore)) * 1e6
