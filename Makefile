@@ -96,18 +96,26 @@ signoff: rtl gds
 pending:
 	@cat signoff/pending
 
-# hold core and its LEF abstract, drawn from its script into build/layout; make layout
-# extracts it and runs DRC, LVS, the LEF check and the droop bench on the extracted netlist
-# at every corner
-gds: build/layout/lithe_hold.gds build/layout/lithe_hold.lef
+# hold and bandgap cores with their LEF abstracts, drawn from their scripts into build/layout,
+# and the bandgap core's netlist for the benches; make layout runs the two cores' own sign-off
+# (DRC, LVS, the LEF check and their rows on the extracted netlists at every corner), and make
+# pictures plots them into doc
+gds: build/layout/lithe_hold.gds build/layout/lithe_bandgap.spice
 
-build/layout/lithe_hold.gds build/layout/lithe_hold.lef &: layout/lithe_hold.tcl layout/draw.sh
+build/layout/lithe_hold.gds build/layout/lithe_hold.lef build/layout/lithe_bandgap.gds \
+build/layout/lithe_bandgap.lef build/layout/lithe_bandgap.spice &: layout/lithe_hold.tcl \
+		layout/lithe_bandgap.tcl layout/draw.sh layout/extblock.py layout/reduce.py \
+		spice/lithe_bandgap.sp
 	sh layout/draw.sh
 
-.PHONY: layout
+.PHONY: layout pictures
 layout: gds
 	signoff extract signoff/lithe_hold.toml lithe_hold
 	signoff run signoff/lithe_hold.toml --out build/layout/signoff
+	signoff run signoff/lithe_bandgap.toml --out build/layout/signoff
+
+pictures: gds
+	$(PYTHON) layout/plot.py
 
 clean:
 	rm -rf build

@@ -35,7 +35,16 @@ RTESTER atest 0 1G
 IV vbg xbg.top dc 0 ac 0
 II 0 vbg dc 0 ac 0
 
-.save v(vdd) v(vbg) v(xbg.top) i(Vcell) @n.xbg.xra.nr1[r_ac]
+* Ra's value from a copy of its five strips at Ra's voltage, since the extracted core has no
+* device names to probe
+Vra ra_top 0 0.156
+XRA1 ra_top ra1 0 rppd w=0.5u l=59.85u
+XRA2 ra1 ra2 0 rppd w=0.5u l=59.85u
+XRA3 ra2 ra3 0 rppd w=0.5u l=59.85u
+XRA4 ra3 ra4 0 rppd w=0.5u l=59.85u
+XRA5 ra4 0 0 rppd w=0.5u l=59.85u
+
+.save v(vdd) v(vbg) v(xbg.top) i(Vcell) i(Vra)
 
 .control
 set num_threads=1
@@ -48,7 +57,7 @@ if icell < 3 or vref < 1.1 or vref > 1.3
   echo "error: the core is not running (pad on, $&icell uA, VBG $&vref V)"
   quit 1
 end
-let ra = @n.xbg.xra.nr1[r_ac]
+let ra = -0.156 / i(Vra)
 set ra = "$&ra"
 let supply = v(vdd)
 set supply = "$&supply"

@@ -67,7 +67,8 @@ meas tran icell_n avg i(Vn) from=3.95m to=4m
 meas tran icell_p avg i(Vp) from=3.95m to=4m
 meas tran ioff avg i(Vn) from=1.8m to=1.95m
 meas tran voff avg v(vbg_n) from=1.8m to=1.95m
-if ioff < 0 or voff < 0
+* VBG off sits a few pV either side of VSS, so only the sentinel itself means no figure
+if ioff < -0.5 or voff < -0.5
   echo "error: no off-state figures"
   quit 1
 end

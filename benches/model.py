@@ -35,6 +35,18 @@ Vbuf held 0 1.2 ac 1
 XBUF vdd 0 hi lo ib_buf held vout lithe_buffer
 Cload vout 0 200p
 
+* Rs from the impedance at VBGF at 1 mHz, where VBG is a short and Ch an open, since the
+* extracted core has no device names whose noise could be read
+Irs 0 vbgf dc 0 ac 0
+
+* one core resistor strip at R1's 1 uA, whose noise must show flicker and a thermal floor
+Istrip 0 strip dc 1u ac 1
+
+* Rs and RZ carry no current, which can leave the matrix singular, so every node gets a
+* shunt of 1 fS, as in the tc deck.
+.options rshunt=1e15
+XSTRIP strip 0 0 rppd w=2u l=59.45u
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -43,15 +55,23 @@ let icell = i(Vcell) * 1e6
 let vb = v(vbg)
 let offset = v(vout) - v(held)
 echo "check core_ua $&icell vbg_v $&vb offset_v $&offset"
+alter @irs[acmag] = 1
+ac lin 1 1m 1m
+let rs = real(v(vbgf))
+echo "check rs_ohm $&rs"
+alter @irs[acmag] = 0
 dc temp 0 70 70
 let drift = (v(vout)[1] - v(held)[1]) - (v(vout)[0] - v(held)[0])
 echo "check drift_v $&drift"
 noise v(hold) vin dec 20 0.01 100meg 1
 setplot noise1
-wrdata hold_noise.txt onoise_spectrum onoise_n.xbg.xrs.nr1 onoise_n.xbg.xr1.nr1
+wrdata hold_noise.txt onoise_spectrum
 noise v(vout) vbuf dec 20 0.01 1k
 setplot noise3
 wrdata buffer_noise.txt onoise_spectrum
+noise v(strip) istrip dec 20 0.01 100
+setplot noise5
+wrdata strip_noise.txt onoise_spectrum
 quit
 .endc
 """
@@ -164,11 +184,11 @@ def noise_parts(spectra, capacitance, celsius):
 
 
 def check_rppd(frequency, spectrum):
-    """R1 carries the core's PTAT current, so its share of the HOLD spectrum must show both
-    flicker (rising towards 0.1 Hz) and a thermal floor."""
+    """A core strip at R1's current must show both flicker (rising towards 0.1 Hz) and a
+    thermal floor in .noise."""
     low, high = noise.spectrum_at(frequency, spectrum, [0.1, 10.0])
     if not high > 0 or low < 1.5 * high:
-        raise measure.MeasureError(f"R1 shows no flicker or no thermal noise in .noise "
+        raise measure.MeasureError(f"rppd shows no flicker or no thermal noise in .noise "
                                    f"({low:.3g} and {high:.3g} V^2/Hz at 0.1 and 10 Hz)")
 
 
@@ -183,13 +203,14 @@ def main():
         raise measure.MeasureError(f"the core is not running in the noise run: {check}")
     if "Using SPARSE" not in log or "KLU" in log:
         raise measure.MeasureError("the noise runs must use SPARSE, since KLU breaks .noise")
+    if not check.get("rs_ohm", 0) > 0:
+        raise measure.MeasureError(f"the noise run read no Rs: {check}")
     try:
-        frequency, (hold, resistor, core_resistor) = noise.read_spectra(
-            corner.folder / "hold_noise.txt", 3)
+        frequency, hold = noise.read_spectrum(corner.folder / "hold_noise.txt")
         buffer = noise.read_spectrum(corner.folder / "buffer_noise.txt")
+        check_rppd(*noise.read_spectrum(corner.folder / "strip_noise.txt"))
     except noise.NoiseError as error:
         raise measure.MeasureError(str(error)) from error
-    check_rppd(frequency, core_resistor)
 
     offset, drift = check.get("offset_v"), check.get("drift_v")
     if offset is None or drift is None:
@@ -198,6 +219,8 @@ def main():
     hot = hold_terms(corner, HOT)
     screen = hold_terms(corner, SCREEN_TEMP)
     capacitance = hot["capacitance_f"]
+    resistor = noise.resistor_spectrum(frequency, check["rs_ohm"], capacitance,
+                                       corner.temp + 273.15)
     parts = noise_parts(((frequency, hold), resistor, buffer), capacitance, corner.temp)
 
     modelled = predicted_droop(hot, droop.HOLD_TIME)

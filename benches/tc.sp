@@ -9,6 +9,11 @@ XMUX vdd 0 guard vbg h_enb h_en h_en h_enb atest lithe_mux
 Cload vout 0 200p
 Catest atest 0 11p
 
+* Rs and RZ carry no current here, and in a few mismatch samples their strips' inner nodes
+* left the matrix singular and the operating point failed. A shunt of 1 fS on every node
+* lets them converge and moves VOUT by well under a microvolt.
+.options rshunt=1e15
+
 * VDD-level static lines, as the level shifters hold them, and the trim code as a voltage
 Vdd vdd 0 {vdd}
 Ven en_s 0 {vdd}
@@ -101,13 +106,27 @@ set code63 = "$&vout_code63_v"
 set largest = "$&largest_step_mv"
 
 * the sweep at the chosen code
+* It runs from 25 C down and then up, each continuing from an operating point found near the
+* trim temperature. A sweep that started at 0 C found no operating point in three of 30
+* mismatch samples at slow_cold, and the transient fallback left the core off there.
 alter vcode dc = $chosen
-dc temp 0 70 5
-wrdata vout_temperature.txt v(vout)
-let top = vecmax(v(vout))
-let bottom = vecmin(v(vout))
-let tc = (top - bottom) / ($vnominal * 70) * 1e6
-let spanmv = (top - bottom) * 1e3
+dc temp 25 0 -5
+wrdata vout_cold.txt v(vout)
+let vcold = v(vout)
+let icold = -i(vdd) * 1e6
+dc temp 25 70 5
+wrdata vout_hot.txt v(vout)
+let vhot = v(vout)
+let ihot = -i(vdd) * 1e6
+let low = min(vecmin(dc2.vcold), vecmin(vhot))
+let high = max(vecmax(dc2.vcold), vecmax(vhot))
+let ilow = min(vecmin(dc2.icold), vecmin(ihot))
+if low < 1.1 or high > 1.3 or ilow < 3
+  echo "error: the core or buffer stopped in the sweep (VOUT $&low to $&high V, supply down to $&ilow uA)"
+  quit 1
+end
+let tc = (high - low) / ($vnominal * 70) * 1e6
+let spanmv = (high - low) * 1e3
 echo "trim_code = $chosen"
 echo "supply_ua = $icore"
 echo "vout_27_v = $vnominal"

@@ -370,7 +370,16 @@ Without the shield a TopMetal2 line across the array coupled 14.7 fF into HOLD, 
 On its own the cell is 85 % TopMetal1 and 91 % Metal5 (the MIM plates), so the chip's fill must
 balance the density around it.
 
-Every pin but VSS leaves at the bottom edge. HOLD comes out on Metal2 between two GUARD lines.
+The bandgap core lithe_bandgap is drawn too (layout/lithe_bandgap.tcl, ``make gds``), 258.5 by
+351.8 um, with a LEF abstract (build/layout/lithe_bandgap.lef) that obstructs Metal1 to
+Metal5 over the cell and TopMetal1 over the Miller capacitor. Its pins are on Metal5 at the
+bottom edge, and TRIM0 to TRIM5 are pins with no connection inside the core, as its schematic
+has them. The core holds no charge between refreshes, so it has no shield, and chip wiring may
+cross it on TopMetal1 beside the capacitor and on TopMetal2. Metal fill is blocked over the
+cell, which keeps it off the matched npn13G2 and rppd arrays.
+
+Every pin of the hold core but VSS leaves at the bottom edge. HOLD comes out on Metal2 between
+two GUARD lines.
 The wire from there to the buffer and guard inputs, drawn with those blocks, must keep GUARD
 beside it, so that what couples into HOLD outside the cell follows the held voltage. ATEST may
 float in normal operation.

@@ -351,6 +351,82 @@ Planted S2 fault on a drawn core.
    against 418 mV before). The planted fault now wires S2's pMOS gate to S2 in the schematic
    and in the drawing alike, so LVS still matches and the extracted core carries the fault.
 
+Bandgap core layout
+-------------------
+
+npn13G2 from the kit's cell.
+   Magic's npn generator gives GDS that the kit's deck refuses, so the script reads the kit's
+   own npn13G2 cell from sg13g2_pr.gds after ``gds readonly true``. The cell's p+ ring has no
+   contacts, and its pSD is a ring whose hole over the device the deck takes as the
+   device's outline. The array therefore gets a contacted p+ ring of its own, 0.5 um clear of
+   the cells' pSD.
+
+rppd without EXTBlock.
+   Magic writes rppd without its EXTBlock layer (111/0). KLayout's DRC still passes without
+   it, because the deck then does not see a resistor at all, and only LVS notices.
+   layout/extblock.py adds the layer over every strip after Magic has written the GDS.
+
+Resistor heads and neighbours.
+   The generator's heads of a 0.5 um strip hold 0.133 um2 of metal2 (M2.d asks 0.144), so the
+   arrays' heads get a taller pad and the serpentines' heads carry no via at all. Strips of
+   equal length stand at poly space, but a strip next to a shorter one needs 0.40 um, because
+   the longer strip's SalBlock overhangs its poly by 0.2 um (Sal.d).
+
+Chains that LVS let through.
+   LVS compares a chain of series strips by its total length, within 1 %. The first drawing
+   of RZ (12 strips of 65.3 um) passed against a schematic of 13 strips of 59.85 um, and Rs (120
+   strips of 97.5 um) against 60 strips of 195 um, although their contact resistances differ.
+   The schematic now lists every strip as drawn, and the strip lengths and counts of the
+   extracted netlist were compared with the schematic's one by one.
+
+Switch gate pins.
+   Every terminal of a transistor ends in its own metal3 pin, so a gate pin stands between
+   two source and drain pins. At 0.5 um length they came 0.195 um apart against 0.21 um
+   (M3.b), so the six small switches are 1 um long, which leaves their on-resistance
+   irrelevant. The trim switches keep 0.45 um and take their gates up to a channel of their
+   own.
+
+Short risers.
+   A net with tracks in one channel only (pbd) left a metal5 riser under the minimum area
+   (M5.d), and a net whose only tracks were those of two arrays (top and c) had no channel to
+   join them. Risers are drawn only for nets in more than one channel, and those two nets get
+   a link track in a channel.
+
+Self-heating lost in extraction.
+   The extracted npn13G2 units carry no selft=0, which no drawing can hold. With their
+   self-heating on, the tc bench at fast_hot found no operating point in over 7 minutes.
+   layout/reduce.py puts selft=0 back, as the schematic has it (see the note on self-heating
+   in spice/lithe_bandgap.sp).
+
+Extracted netlist too slow.
+   Magic's netlist holds 3896 capacitors, most of them couplings of under 1 fF between
+   crossing tracks, and every finger of a transistor as its own device. A 2 ms start of the
+   core and bias took 139 s against 4.9 s for the schematic, and the whole bench's trim
+   search alone ran over 5 minutes. KLU brought it to 10.7 s, but the hold's microvolt
+   figures had been settled with SPARSE. layout/reduce.py now merges the fingers of each
+   device and moves the 3023 couplings under 1 fF (0.22 pF of 8.84 pF) to VSS on both of
+   their nets, which brings the run to 5.0 s. The reduced netlist gave the tc figures within
+   0.005 ppm/C of the full one at all three corners, and the loop's phase margin at tt 0.5 deg
+   lower (63.7 against 64.2 deg, bgloop).
+
+Dummies in simulation.
+   With the dummies in the netlist, their inner nodes left the matrix singular in two of 30
+   mismatch samples of the schematic's tc run at tt and at the whole bench's operating point
+   on the extracted core. LVS drops them, and so do the schematic and layout/reduce.py.
+
+Strips with no current.
+   The strips of Rs and RZ carry no current at the operating point, and in three of 30
+   mismatch samples of the tc bench at tt, and at the whole bench's operating point, their
+   inner nodes left the matrix singular and no operating point was found. A shunt of 1 fS
+   on every node (rshunt) in the tc deck and the whole-circuit decks lets them converge.
+
+No device names to probe.
+   The extracted netlist names its devices X0 onwards, so the benches that probed Ra, Rs and
+   R1 by name lost them. The bgloop deck takes Ra from a copy of its five strips, and the model
+   takes Rs from a second core, off, with 10 mV on VBGF, and computes Rs's share of the HOLD
+   spectrum from it. The check that rppd makes flicker and thermal noise in .noise runs on
+   one core strip at R1's 1 uA.
+
 Model
 -----
 

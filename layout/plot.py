@@ -1,34 +1,49 @@
-# Plots build/layout/lithe_hold.gds into doc/lithe_hold.png, the whole core beside its switches enlarged
+# Plots the drawn cores from build/layout into doc: lithe_hold.png, the whole core beside its
+# switches enlarged, and lithe_bandgap.png
 import os
 import struct
 
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = "build/layout/lithe_hold.gds"
-PNG = "doc/lithe_hold.png"
 LAYERS = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 SIDE = 600
 NOFILL = 23
 TOPMETAL2 = (134, 0)
+EXTBLOCK = (111, 0)
 
 
-def picture(box, hidden):
+def picture(gds, box, hidden, width=SIDE, height=SIDE):
     view = lay.LayoutView()
-    view.load_layout(GDS, True)
+    view.load_layout(gds, True)
     view.load_layer_props(os.path.expandvars(LAYERS))
     for layer in view.each_layer():
         if (layer.source_layer, layer.source_datatype) in hidden or layer.source_datatype == NOFILL:
             layer.visible = False
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_box(box)
-    return view.get_pixels(SIDE, SIDE).to_bytes()[8:]
+    return view.get_pixels(width, height)
+
+
+def side_by_side(left, right, path):
+    row = SIDE * 4
+    left, right = left.to_bytes()[8:], right.to_bytes()[8:]
+    pixels = b"".join(left[y * row:(y + 1) * row] + right[y * row:(y + 1) * row] for y in range(SIDE))
+    lay.PixelBuffer.from_bytes(struct.pack("<II", 2 * SIDE, SIDE) + pixels).write_png(path)
 
 
 # The switches are a few um across under a 170 um capacitor, so they get a panel of their
 # own, drawn without the TopMetal2 shield. The no-fill markers are left out of both.
-whole = picture(db.DBox(-95, -8, 95, 186), [])
-switches = picture(db.DBox(-8, -5, 9, 6), [TOPMETAL2])
-row = SIDE * 4
-pixels = b"".join(whole[y * row:(y + 1) * row] + switches[y * row:(y + 1) * row] for y in range(SIDE))
-lay.PixelBuffer.from_bytes(struct.pack("<II", 2 * SIDE, SIDE) + pixels).write_png(PNG)
+GDS = "build/layout/lithe_hold.gds"
+side_by_side(picture(GDS, db.DBox(-95, -8, 95, 186), []),
+             picture(GDS, db.DBox(-8, -5, 9, 6), [TOPMETAL2]), "doc/lithe_hold.png")
+
+# The bandgap core whole, without the EXTBlock markers over its resistors
+GDS = "build/layout/lithe_bandgap.gds"
+layout = db.Layout()
+layout.read(GDS)
+box = layout.top_cell().dbbox().enlarged(4, 4)
+height = int(SIDE * 1.5)
+picture(GDS, box, [EXTBLOCK], int(height * box.width() / box.height()), height).write_png(
+    "doc/lithe_bandgap.png")

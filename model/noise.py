@@ -101,6 +101,12 @@ def output_estimate(hold, resistor, buffer, capacitance, kelvin, period, low=0.1
     return parts
 
 
+def resistor_spectrum(frequency, resistance, capacitance, kelvin):
+    """Thermal noise of Rs at HOLD, through the pole that Rs makes with Ch."""
+    corner = 1 / (2 * np.pi * resistance * capacitance)
+    return 4 * BOLTZMANN * kelvin * resistance / (1 + (np.asarray(frequency) / corner) ** 2)
+
+
 def in_band(frequency, spectrum, low=0.1, high=10.0):
     """rms of a continuous (not sampled) spectrum from low to high."""
     check_spectrum(frequency, spectrum)

@@ -112,3 +112,13 @@ def test_a_band_limited_white_core_folds_by_equation_2_14():
     expected = np.sqrt(2 * bandwidth * PERIOD * density * shaping)
     assert expected == pytest.approx(6.07e-6, rel=0.002)
     assert parts["core"] == pytest.approx(expected, rel=0.001)
+
+
+def test_the_filter_resistor_spectrum_is_white_below_its_corner_and_halves_at_it():
+    kelvin, resistance, capacitance = 300.0, 6e6, 40e-12
+    corner = 1 / (2 * np.pi * resistance * capacitance)
+    spectrum = noise.resistor_spectrum([0.0, corner, 100 * corner], resistance, capacitance, kelvin)
+    white = 4 * noise.BOLTZMANN * kelvin * resistance
+    assert spectrum[0] == pytest.approx(white)
+    assert spectrum[1] == pytest.approx(white / 2)
+    assert spectrum[2] == pytest.approx(white / (1 + 100 ** 2))

@@ -24,6 +24,10 @@ DUT = "XDUT vdd vss vout atest " + " ".join(control_ports()) + " lithe_analog"
 # ATEST, near VSS, then climbed about 1 V/s and HOLD rose 11 uV a hold at slow_cold. A gmin of
 # 1 fS leaves both alone.
 GMIN = ".options gmin=1e-15\n"
+# The strips of Rs and RZ in the drawn core carry no current at the operating point and left
+# the matrix singular, so every node gets a shunt of 1 fS to node 0. By calculation that
+# moves a floating ATEST by 8 uV over a 75 ms run and HOLD, at node 0, not at all.
+SHUNT = ".options rshunt=1e15\n"
 SUPPLIES = (f".param ground={GROUND}\nVss vss 0 {-GROUND}\n"
             "Vdd vdd vss {vdd}\nVddl vddl vss {vddl}\n")
 LOADS = "Cload vout vss 200p\nCpad atest vss 1p\n"
@@ -55,7 +59,8 @@ def static_lines(state, code, vddl):
 
 def trim_table(corner):
     """VOUT of every trim code at 27 C in the TM=01 state, by code."""
-    body = SUPPLIES + LOADS + DUT + "\n" + static_lines(TRIM_STATE, CODES // 2, corner.vddl)
+    body = (SHUNT + SUPPLIES + LOADS + DUT + "\n"
+            + static_lines(TRIM_STATE, CODES // 2, corner.vddl))
     body += ".control\nset num_threads=1\n"
     for code in range(CODES):
         for bit, value in enumerate(bits(code)):
@@ -95,7 +100,7 @@ def driver():
 def run_body(corner, code, enable, stop, data, modes=((0.0, 0),), loads=LOADS):
     """Sequencer and analog part from EN, saving SAVED into data. modes lists (time, TM)
     steps, each taken with a 100 ns edge."""
-    body = GMIN + SUPPLIES + loads + driver() + "\n" + DUT + "\n"
+    body = GMIN + SHUNT + SUPPLIES + loads + driver() + "\n" + DUT + "\n"
     body += ("XSEQ vddl vss clk en tm0 tm1 trim0 trim1 trim2 trim3 trim4 trim5 "
              + " ".join(control_ports()) + " lithe_seq_drv\n")
     body += "Vclk clk_s vss pulse(0 {vddl} 0.5m 100n 100n 0.4999m 1m)\nRclk clk_s clk 1k\n"

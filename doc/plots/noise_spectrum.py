@@ -66,7 +66,8 @@ def main():
 
     frequency, hold_vectors = spectra(folder, "hold_noise.txt")
     hold = vector(hold_vectors, "onoise_spectrum", folder / "hold_noise.txt")
-    resistor = vector(hold_vectors, "onoise_n.xbg.xrs.nr1", folder / "hold_noise.txt")
+    resistor = noise.resistor_spectrum(frequency, figure(found, "rs_mohm", log) * 1e6,
+                                       capacitance, kelvin)
     buffer_frequency, buffer_vectors = spectra(folder, "buffer_noise.txt")
     buffer = vector(buffer_vectors, "onoise_spectrum", folder / "buffer_noise.txt")
 

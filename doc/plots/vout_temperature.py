@@ -8,15 +8,21 @@ CORNERS = [("tt", "black"), ("slow_cold", "tab:blue"), ("fast_hot", "tab:red")]
 
 
 def sweep(folder):
-    path = need(folder / "vout_temperature.txt")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        fail(f"cannot read {path}: {error}")
-    if data.shape[1] != 2 or data.shape[0] < 3 or not np.all(np.isfinite(data)):
-        fail(f"{path}: expected temperature and VOUT in two finite columns")
+    """The bench's two sweeps from 27 C, down and up, as one from 0 to 70 C."""
+    halves = []
+    for name in ("vout_cold.txt", "vout_hot.txt"):
+        path = need(folder / name)
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except ValueError as error:
+            fail(f"cannot read {path}: {error}")
+        if data.shape[1] != 2 or data.shape[0] < 3 or not np.all(np.isfinite(data)):
+            fail(f"{path}: expected temperature and VOUT in two finite columns")
+        halves.append(data)
+    data = np.concatenate(halves)
+    data = data[np.unique(data[:, 0], return_index=True)[1]]
     if data[0, 0] > 0 or data[-1, 0] < 70:
-        fail(f"{path}: the sweep runs from {data[0, 0]} to {data[-1, 0]} C, not 0 to 70 C")
+        fail(f"{folder}: the sweeps run from {data[0, 0]} to {data[-1, 0]} C, not 0 to 70 C")
     return data[:, 0], data[:, 1]
 
 

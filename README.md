@@ -7,9 +7,9 @@ patch ADC. The IP runs from a 2.7 to 3.6 V cell over 0 to 70 C and averages unde
 sequencer on the 1.2 V always-on rail runs the refresh from a 1 kHz clock.
 
 Every analog block is a hand-written transistor circuit in spice/, the sequencer's RTL acts on
-it through ngspice's d_cosim as a Verilator library, and the hold core lithe_hold is drawn from the
-kit's device generators (layout/lithe_hold.tcl, doc/lithe_hold.png) and simulated from its
-extracted netlist. A Python model of noise and droop is checked against the transistors, the
+it through ngspice's d_cosim as a Verilator library, and the hold core lithe_hold and the bandgap
+core lithe_bandgap are drawn from the kit's device generators (layout/, doc/lithe_hold.png,
+doc/lithe_bandgap.png) and simulated from their extracted netlists. A Python model of noise and droop is checked against the transistors, the
 sequencer has a self-checking bench and goes through the kit's OpenROAD flow, and a production
 droop screen reads the hold on the tester. doc/datasheet.rst is the integrator's datasheet.
 
@@ -125,7 +125,8 @@ level (doc/design_notes.rst).
 
 ## Benches
 
-Each bench is named in signoff/lithe.toml (or signoff/lithe_hold.toml) and runs with
+Each bench is named in signoff/lithe.toml (or signoff/lithe_hold.toml and
+signoff/lithe_bandgap.toml) and runs with
 `signoff sim signoff/lithe.toml BENCH --corner tt`. A change to a block goes with a run of the
 benches that hold it.
 
@@ -162,13 +163,14 @@ make typ         # the main job: the whole circuit at typical, with the trim sea
 make test        # the tests: the sequencer's Icarus benches and the Python tests
 ```
 
-`bash .ci/run` is what CI runs: it builds the RTL and the hold core's layout, prints
+`bash .ci/run` is what CI runs: it builds the RTL and the two drawn cores, prints
 signoff/pending, runs `signoff run` on every configuration and then `make test`.
 
 `make typ` runs the whole circuit at typical and prints the trim search, each refresh as it
 is judged, the output error, the refresh step and the supply current. `make layout` draws the
-hold core and its LEF abstract, extracts it and runs DRC, LVS, the LEF check and the droop
-bench on it. `make model` runs the
+hold and bandgap cores with their LEF abstracts and runs their own sign-off: DRC, LVS, the
+LEF check, and the droop and pedestal rows or the tc row on the extracted netlists. `make
+pictures` plots both into doc. `make model` runs the
 model at every corner and prints its terms beside the whole bench's figures. `make screen
 START=a.csv END=b.csv` runs the production droop screen (doc/screen.rst). `make corners` and
 `make crossings` run the longer sweeps and write doc/corners.rst, `make reach` prints the
@@ -179,14 +181,17 @@ datasheet's plots.
 
 - spice/: one block a file, hand-written SPICE subcircuits with the reason for each size.
 - rtl/: the sequencer (lithe_seq.sv) and its d_cosim wrapper.
-- layout/: the Magic script that draws lithe_hold, its run script and the plot of doc/lithe_hold.png.
+- layout/: the Magic scripts that draw lithe_hold and lithe_bandgap, their run script
+  (draw.sh), the EXTBlock step for the rppd strips (extblock.py), the reduction of the bandgap
+  core's extraction for the benches (reduce.py) and the plots of doc/lithe_hold.png and
+  doc/lithe_bandgap.png.
 - benches/: ngspice decks and the command benches (whole, startup, tm10, model, logic,
   flow); benches/lithe/ holds their shared deck assembly, stimulus and measurement code.
 - model/: the model of noise and droop, and the table of make model.
 - screen/: the production droop screen.
 - flow/: the sequencer's run through the kit's OpenROAD flow.
-- signoff/: lithe.toml and lithe_hold.toml (benches and cells), their locked limits files, the
-  locked limits of the bandgap core that is drawn next, and pending.
+- signoff/: lithe.toml, lithe_hold.toml and lithe_bandgap.toml (benches and cells), their
+  locked limits files, and pending.
 - sweeps/: the configurations of make corners and make crossings, the writer of
   doc/corners.rst, and the trim-reach table of make reach.
 - tests/: the sequencer's Icarus benches, the Python tests, the screen's test files
