@@ -423,8 +423,9 @@ Strips with no current.
 No device names to probe.
    The extracted netlist names its devices X0 onwards, so the benches that probed Ra, Rs and
    R1 by name lost them. The bgloop deck takes Ra from a copy of its five strips, and the model
-   takes Rs from a second core, off, with 10 mV on VBGF, and computes Rs's share of the HOLD
-   spectrum from it. The check that rppd makes flicker and thermal noise in .noise runs on
+   takes Rs from the impedance at VBGF in an AC run at 1 mHz, where VBG is a short and Ch an
+   open (5.96 MOhm at tt against 6 MOhm drawn), and computes Rs's share of the HOLD spectrum
+   from it. The check that rppd makes flicker and thermal noise in .noise runs on
    one core strip at R1's 1 uA.
 
 Model
