@@ -15,7 +15,7 @@ in the substrate, so that one junction does see the full 1.2 V. Its leakage, wit
 silicon adds, is what the production screen measures.
 
 Every figure below names the run that made it and says whether it comes from the schematic,
-the extracted hold core (the drawn lithe_hold with every other block on the schematic), or
+the extracted hold and bandgap cores (the drawn lithe_hold and lithe_bandgap with every other block on the schematic), or
 the model. Only the verdict of ``signoff``, whose last line is SIGNOFF PASS when every row is
 met, signs the IP off.
 
@@ -62,7 +62,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from ``signoff run signoff/lithe.toml`` on this tree (S: schematic blocks
-with the extracted hold core), from ``signoff run signoff/lithe_hold.toml`` (H), from ``make
+with the extracted hold and bandgap cores), from ``signoff run signoff/lithe_hold.toml`` (H), from ``make
 corners`` with five fixed-seed mismatch samples of the whole circuit at each corner (M), from
 ``make crossings`` (X, doc/corners.rst), and from the model bench (model). Typical is tt (tt
 MOS and passives, 3.0 V, 27 C). Minimum and maximum are over tt, slow_cold (ss, wcs, 2.7 V,
@@ -96,19 +96,19 @@ turn off. HOLD ends the hold within 8 uV of its level before S2 opened at every 
      - 12
      - whole, M
    * - Box TC over 0 to 70 C after one trim at 27 C
-     - 3.5
-     - 5.4
-     - 7.8
+     - 4.4
+     - 7.0
+     - 7.0
      - ppm/C
      - 100 (40 at tt, stretch)
      - tc, S
    * - The same, worst of 10 mismatch samples at tt, and of 10 at each of the eight crossings
-     - 5.0
+     - 3.9
      -
-     - 12.4 and 14.0
+     - 10.1 and 14.0
      - ppm/C
      - 100
-     - tc, S and X
+     - tc, S and X (X ran the schematic core)
    * - Average supply current from VDD, whole circuit
      - 2.35
      - 2.86
@@ -208,9 +208,9 @@ turn off. HOLD ends the hold within 8 uV of its level before S2 opened at every 
      - 55
      - pm, S (worst at 200 pF)
    * - Bandgap loop phase margin, with and without the ATEST load
-     - 62.3
-     - 66.1
-     - 69.0
+     - 59.8
+     - 63.7
+     - 66.7
      - deg
      - 55
      - bgloop, S
@@ -222,9 +222,9 @@ turn off. HOLD ends the hold within 8 uV of its level before S2 opened at every 
      - 55
      - guardloop, S
    * - Bandgap start from BG_EN to within 0.5 mV
-     - 0.045
-     - 0.059
-     - 0.071
+     - 0.051
+     - 0.066
+     - 0.081
      - ms
      - 1
      - bgstart, S
@@ -290,19 +290,22 @@ Trim reach
 
 ``make reach`` runs 30 fixed-seed mismatch samples of the tc bench at each corner and gives
 the spread of VOUT at code 32 and how far the trim reaches, in sigmas of VOUT at the end
-codes, with the 95 % interval of each sigma (sweeps/trim_reach.py, schematic blocks).
+codes, with the 95 % interval of each sigma (sweeps/trim_reach.py, extracted bandgap core,
+the other blocks on the schematic).
 
 ========== ========= ==================== ================== ==================
 Corner     VOUT at   sigma at code 32     reach up           reach down
            code 32   (95 % interval)      (sigmas)           (sigmas)
 ========== ========= ==================== ================== ==================
-tt         1.1988 V  12.8 (10.2 to 17.2)  5.1 (3.8 to 6.3)   6.9 (5.2 to 8.7)
-slow_cold  1.2051 V  12.8 (10.2 to 17.2)  5.5 (4.1 to 6.9)   6.4 (4.7 to 8.0)
-fast_hot   1.1949 V  12.8 (10.2 to 17.2)  4.8 (3.6 to 6.0)   7.3 (5.4 to 9.1)
+tt         1.1996 V  16.4 (13.0 to 22.0)  3.8 (2.8 to 4.8)   5.0 (3.7 to 6.3)
+slow_cold  1.2060 V  16.4 (13.1 to 22.1)  4.1 (3.1 to 5.2)   4.6 (3.4 to 5.8)
+fast_hot   1.1958 V  16.4 (13.1 to 22.1)  3.6 (2.7 to 4.5)   5.3 (4.0 to 6.7)
 ========== ========= ==================== ================== ==================
 
-Sigma is in mV. At the top of sigma's interval the reach upwards at fast_hot is 3.6 sigma, so
-a 4 sigma reach is not shown at 95 % confidence there.
+Sigma is in mV. On the extracted core the reach upwards is under 4 sigma at tt and fast_hot
+(3.8 and 3.6 sigma), and at the top of sigma's interval it is 2.8 to 3.1 sigma, so about one
+part in 10,000 or more may not trim up to 1.200 V. The schematic core gave 12.8 mV and 5.1,
+5.5 and 4.8 sigma; the cause of the difference is not analysed yet (doc/design_notes.rst).
 
 Refresh sequence and test modes
 -------------------------------

@@ -428,6 +428,29 @@ No device names to probe.
    from it. The check that rppd makes flicker and thermal noise in .noise runs on
    one core strip at R1's 1 uA.
 
+What the extraction changed.
+   ``signoff run signoff/lithe.toml`` with the extracted bandgap core (reduced netlist)
+   against the strip-level schematic of the same core:
+
+   ============================  ===================  ===================
+   Figure                        schematic core       extracted core
+   ============================  ===================  ===================
+   VOUT at code 32, tt           1.1990 V             1.1990 V
+   TC tt / slow_cold / fast_hot  7.03 / 4.39 / 5.39   7.03 / 4.40 / 5.39
+   sigma at code 32, 30 at tt    13.0 mV              16.4 mV
+   worst TC of 30 samples, tt    13.4 ppm/C           17.0 ppm/C
+   bgloop PM tt / sc / fh        66.2 / 69.1 / 62.4   63.7 / 66.7 / 59.8
+   ============================  ===================  ===================
+
+   Every row of the specification stays met on the extracted core except supply_hold_shift,
+   which was open before. The spread rose from 13.0 to 16.4 mV sigma, which leaves the trim's
+   reach upwards at 3.8, 4.1 and 3.6 sigma (make reach, doc/datasheet.rst), under the 4 sigma
+   aimed at in R11 at tt and fast_hot. The two 95 % intervals overlap (10.4 to 17.5 and 13.0 to
+   22.0 mV), and each family's draws come from one seeded stream in netlist order, which the
+   extracted netlist orders differently; whether the rise is real is not analysed yet, and
+   the reach is open. make corners and make crossings were not rerun on the extracted core,
+   so doc/corners.rst still shows the schematic core.
+
 Model
 -----
 
