@@ -14,10 +14,10 @@ pMOS junctions and the held charge stays put. The HOLD-side n+ of the switch's n
 in the substrate, so that one junction does see the full 1.2 V. Its leakage, with whatever
 silicon adds, is what the production screen measures.
 
-Every figure below names the run that made it and says whether it comes from the schematic,
-the extracted hold and bandgap cores (the drawn lithe_hold and lithe_bandgap with every other block on the schematic), or
-the model. Only the verdict of ``signoff``, whose last line is SIGNOFF PASS when every row is
-met, signs the IP off.
+Every figure below names the run that made it and says whether it comes from the schematic, the
+extracted hold and bandgap cores (the drawn lithe_hold and lithe_bandgap with every other block
+on the schematic), or the model. Only the verdict of ``signoff``, whose last line is SIGNOFF
+PASS when every row is met, signs the IP off.
 
 Block diagram
 -------------
@@ -61,11 +61,11 @@ ATEST     output    analog         test output, high impedance in normal operati
 Electrical characteristics
 --------------------------
 
-The figures come from ``signoff run signoff/lithe.toml`` on this tree (S: schematic blocks
-with the extracted hold and bandgap cores), from ``signoff run signoff/lithe_hold.toml`` (H), from ``make
-corners`` with five fixed-seed mismatch samples of the whole circuit at each corner (M), from
-``make crossings`` (X, doc/corners.rst), and from the model bench (model). Typical is tt (tt
-MOS and passives, 3.0 V, 27 C). Minimum and maximum are over tt, slow_cold (ss, wcs, 2.7 V,
+The figures come from ``signoff run signoff/lithe.toml`` on this tree (S: schematic blocks with
+the extracted hold and bandgap cores), from ``signoff run signoff/lithe_hold.toml`` (H), from
+``make corners`` with five fixed-seed mismatch samples of the whole circuit at each corner (M),
+from ``make crossings`` (X, doc/corners.rst), and from the model bench (model). Typical is tt
+(tt MOS and passives, 3.0 V, 27 C). Minimum and maximum are over tt, slow_cold (ss, wcs, 2.7 V,
 0 C) and fast_hot (ff, bcs, 3.6 V, 70 C). Droop and leakage figures are at 70 C at each corner
 unless the row says otherwise. The droop is set by a spike of about 1 ns while S2's two halves
 turn off. HOLD ends the hold within 8 uV of its level before S2 opened at every corner.
