@@ -12,26 +12,23 @@ Vdd vdd vss {vdd}
 
 .control
 set num_threads=1
+set wr_singlescale
 save v(hold) v(vbgf) v(guard) i(vdd)
 
-* Droop and pedestal are the worst deviation of HOLD from its level before S2 opens, over
-* the whole hold and over the 2 ms that take in S2, S1 and G, so a pedestal and a leakage of
-* opposite signs cannot cancel.
 let holdtime = 32m
 let opens = 3m
 let before = opens - 1u
 let settled = opens + 2m
 let finish = opens + holdtime
 let stop = finish + 0.2m
+echo "hold_opens_s = $&opens"
+echo "hold_time_s = $&holdtime"
 
 * gear at 20 us, the figure
 tran 10u $&stop 0 20u
+wrdata hold_gear.txt v(hold)
 meas tran vstart find v(vbgf) at=$&before
 meas tran vbefore find v(hold) at=$&before
-meas tran hmax max v(hold) from=$&opens to=$&finish
-meas tran hmin min v(hold) from=$&opens to=$&finish
-meas tran pmax max v(hold) from=$&opens to=$&settled
-meas tran pmin min v(hold) from=$&opens to=$&settled
 meas tran vend find v(hold) at=$&finish
 meas tran vguard find v(guard) at=$&finish
 meas tran vcore find v(vbgf) at=$&finish
@@ -47,31 +44,18 @@ if vcore > -1
   echo "error: VBGF is $&vcore V from the held level at the end of the hold, not at VSS"
   quit 1
 end
-let droop = max(abs(hmax - vbefore), abs(hmin - vbefore)) * 1e6
-let pedestal = max(abs(pmax - vbefore), abs(pmin - vbefore)) * 1e6
-let endshift = (vend - vbefore) * 1e6
-let iddua = -idd * 1e6
-let goff = (vguard - vend) * 1e3
-echo "droop_uv = $&droop"
-echo "pedestal_uv = $&pedestal"
-echo "end_shift_uv = $&endshift"
-echo "guard_offset_mv = $&goff"
-echo "hold_side_current_ua = $&iddua"
-set droop = "$&droop"
+let end_shift = (vend - vbefore) * 1e6
+let hold_side_current = -idd * 1e6
+let guard_offset = (vguard - vend) * 1e3
+echo "end_shift_uv = $&end_shift"
+echo "guard_offset_mv = $&guard_offset"
+echo "hold_side_current_ua = $&hold_side_current"
 
 * the same hold at half the step, and with trap
 tran 10u $&stop 0 10u
-meas tran hbefore find v(hold) at=$&before
-meas tran hhigh max v(hold) from=$&opens to=$&finish
-meas tran hlow min v(hold) from=$&opens to=$&finish
-let halfshift = abs(max(abs(hhigh - hbefore), abs(hlow - hbefore)) * 1e6 - $droop)
-echo "droop_half_step_shift_uv = $&halfshift"
+wrdata hold_half_step.txt v(hold)
 option method=trap
 tran 10u $&stop 0 20u
-meas tran tbefore find v(hold) at=$&before
-meas tran thigh max v(hold) from=$&opens to=$&finish
-meas tran tlow min v(hold) from=$&opens to=$&finish
-let trapshift = abs(max(abs(thigh - tbefore), abs(tlow - tbefore)) * 1e6 - $droop)
-echo "droop_trap_shift_uv = $&trapshift"
+wrdata hold_trap.txt v(hold)
 .endc
 .end

@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+import held
 from lithe import measure, sim, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -151,9 +152,10 @@ def hold_terms(corner, temp):
     return check
 
 
-def predicted_droop(terms, hold_time):
-    return droop.droop(terms["charge_c"], terms["leakage_a"], terms["capacitance_f"],
-                       hold_time=hold_time, peak=terms["peak_c"])
+def predicted_end(terms, hold_time):
+    """The model's signed move of HOLD at the end of a hold of hold_time."""
+    return droop.held_shift(terms["charge_c"], terms["leakage_a"], terms["capacitance_f"],
+                            hold_time=hold_time)
 
 
 def droop_deck(hold_time):
@@ -166,15 +168,13 @@ def droop_deck(hold_time):
     return body.split("* the same hold at half the step")[0] + ".endc\n"
 
 
-def extracted_droop(corner, hold_time, temp):
-    """The droop bench's figure on the extracted core, for hold_time at temp."""
+def extracted_end(corner, hold_time, temp):
+    """The droop bench's signed move of HOLD at the end of the hold, on the extracted core."""
     name = f"droop_{hold_time * 1e3:g}ms_{temp:g}c"
     log = corner.run(name, corner.deck(f"droop bench, {hold_time * 1e3:g} ms at {temp:g} C",
                                        droop_deck(hold_time), temp=temp))
-    values = re.findall(r"(?m)^droop_uv = (\S+)$", log)
-    if len(values) != 1:
-        raise measure.MeasureError(f"the droop bench printed no droop_uv in {name}")
-    return float(values[0]) * 1e-6
+    opens, held_time = held.hold_window(log)
+    return held.held_figures(corner.folder / "hold_gear.txt", opens, held_time)["end"]
 
 
 def noise_parts(spectra, capacitance, celsius):
@@ -223,10 +223,10 @@ def main():
                                        corner.temp + 273.15)
     parts = noise_parts(((frequency, hold), resistor, buffer), capacitance, corner.temp)
 
-    modelled = predicted_droop(hot, droop.HOLD_TIME)
-    extracted = extracted_droop(corner, droop.HOLD_TIME, HOT)
-    modelled_long = predicted_droop(screen, SCREEN_HOLD)
-    extracted_long = extracted_droop(corner, SCREEN_HOLD, SCREEN_TEMP)
+    modelled = predicted_end(hot, droop.HOLD_TIME)
+    extracted = extracted_end(corner, droop.HOLD_TIME, HOT)
+    modelled_long = predicted_end(screen, SCREEN_HOLD)
+    extracted_long = extracted_end(corner, SCREEN_HOLD, SCREEN_TEMP)
 
     print(f"ch_pf = {capacitance * 1e12:.4f}")
     print(f"rs_mohm = {parts['resistance'] * 1e-6:.4f}")
@@ -235,26 +235,29 @@ def main():
     print(f"noise_ktc_uv = {parts['ktc'] * 1e6:.3f}")
     print(f"noise_buffer_uv = {parts['buffer'] * 1e6:.3f}")
     print(f"noise_uvrms = {parts['total'] * 1e6:.3f}")
-    print(f"pedestal_charge_fc = {hot['charge_c'] * 1e15:.4f}")
+    print(f"s2_charge_fc = {hot['charge_c'] * 1e15:.4f}")
     print(f"peak_charge_fc = {hot['peak_c'] * 1e15:.4f}")
     print(f"leakage_fa = {hot['leakage_a'] * 1e15:.4f}")
-    print(f"model_droop_uv = {modelled * 1e6:.3f}")
-    print(f"extracted_droop_uv = {extracted * 1e6:.3f}")
+    print(f"model_droop_uv = "
+          f"{droop.droop(hot['charge_c'], hot['leakage_a'], capacitance) * 1e6:.3f}")
+    print(f"model_spike_uv = {droop.spike(hot['peak_c'], capacitance) * 1e6:.3f}")
+    print(f"model_held_end_uv = {modelled * 1e6:.3f}")
+    print(f"extracted_held_end_uv = {extracted * 1e6:.3f}")
     print(f"droop_agreement = {droop.agreement(modelled, extracted):.4f}")
 
     # the screen's case: 224 ms at 27 C
     print(f"leakage_27c_fa = {screen['leakage_a'] * 1e15:.4f}")
     print(f"screen_shift_model_uv = "
           f"{droop.leakage_shift(screen['leakage_a'], capacitance, SCREEN_HOLD) * 1e6:.4f}")
-    print(f"model_droop_long_uv = {modelled_long * 1e6:.3f}")
-    print(f"extracted_droop_long_uv = {extracted_long * 1e6:.3f}")
+    print(f"model_held_end_long_uv = {modelled_long * 1e6:.3f}")
+    print(f"extracted_held_end_long_uv = {extracted_long * 1e6:.3f}")
     print(f"droop_agreement_long = "
           f"{droop.agreement(modelled_long, extracted_long, floor=LONG_FLOOR):.4f}")
 
     # error terms of VOUT
     print(f"trim_code = {code}")
     print(f"trim_residual_mv = {abs(table[code] - 1.2) * 1e3:.4f}")
-    print(f"pedestal_uv = {hot['charge_c'] / capacitance * 1e6:.3f}")
+    print(f"s2_charge_shift_uv = {hot['charge_c'] / capacitance * 1e6:.3f}")
     print(f"buffer_offset_mv = {offset * 1e3:.4f}")
     print(f"buffer_drift_mv = {drift * 1e3:.4f}")
 

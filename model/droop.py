@@ -1,12 +1,4 @@
-"""Droop of the held node over one hold, and its agreement with the extracted droop bench.
-
-HOLD is a capacitor, so its deviation at any time is the charge that has reached it over Ch.
-S2's edge delivers a charge that peaks while its nMOS and pMOS halves turn off at different
-moments and settles to Q_S2, and the leakage I_leak then adds I_leak t. The droop is the
-largest deviation over the hold:
-
-    droop = max(|Q_peak|, |Q_S2|, |Q_S2 + I_leak T_hold|) / Ch
-"""
+"""Droop of the held node over one hold, and its agreement with the extracted droop bench."""
 
 HOLD_TIME = 32e-3
 
@@ -15,12 +7,30 @@ class DroopError(Exception):
     pass
 
 
-def droop(charge, leakage, capacitance, hold_time=HOLD_TIME, peak=0.0):
-    """Largest deviation of HOLD over one hold, in volts."""
+def _check(capacitance, hold_time):
     if not capacitance > 0 or not hold_time > 0:
         raise DroopError("the hold capacitance and the hold time must be positive")
-    worst = max(abs(peak), abs(charge), abs(charge + leakage * hold_time))
-    return worst / capacitance
+
+
+def held_shift(charge, leakage, capacitance, hold_time=HOLD_TIME):
+    """Signed move of HOLD at the end of a hold, in volts: the charge that S2's edge leaves
+    behind, and the leakage over the hold."""
+    _check(capacitance, hold_time)
+    return (charge + leakage * hold_time) / capacitance
+
+
+def droop(charge, leakage, capacitance, hold_time=HOLD_TIME):
+    """Largest deviation of HOLD over one hold once S2's edge has passed, in volts. HOLD moves
+    by the charge at once and by the leakage steadily, so the worst is at one end."""
+    _check(capacitance, hold_time)
+    return max(abs(charge), abs(charge + leakage * hold_time)) / capacitance
+
+
+def spike(peak, capacitance):
+    """Height of the nanosecond spike while S2's two halves turn off, in volts. No stage after
+    HOLD passes it, so it is printed apart from the droop."""
+    _check(capacitance, 1.0)
+    return peak / capacitance
 
 
 def leakage_shift(leakage, capacitance, interval):
@@ -31,7 +41,8 @@ def leakage_shift(leakage, capacitance, interval):
 
 
 def agreement(model, extracted, share=0.3, floor=20e-6):
-    """|model - extracted| over the larger of share of the extracted droop and floor."""
-    if model < 0 or extracted < 0:
-        raise DroopError("a droop is a size and cannot be negative")
-    return abs(model - extracted) / max(share * extracted, floor)
+    """|model - extracted| over the larger of share of the extracted figure's size and floor.
+    Both figures keep their sign, so a term of the wrong sign shows as twice its size."""
+    if not floor > 0:
+        raise DroopError("the agreement floor must be positive")
+    return abs(model - extracted) / max(share * abs(extracted), floor)

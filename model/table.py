@@ -13,20 +13,22 @@ ROWS = [
     ("  buffer", "model", "noise_buffer_uv"),
     ("Ch (pF)", "model", "ch_pf"),
     ("Rs (MOhm)", "model", "rs_mohm"),
-    ("pedestal charge at 70 C (fC)", "model", "pedestal_charge_fc"),
+    ("charge S2 leaves on HOLD at 70 C (fC)", "model", "s2_charge_fc"),
     ("peak charge of S2's edge at 70 C (fC)", "model", "peak_charge_fc"),
     ("leakage into HOLD at 70 C (fA)", "model", "leakage_fa"),
     ("droop 32 ms at 70 C, model (uV)", "model", "model_droop_uv"),
-    ("droop 32 ms at 70 C, extracted (uV)", "model", "extracted_droop_uv"),
+    ("spike at S2's edge, model (uV)", "model", "model_spike_uv"),
+    ("HOLD at the end of 32 ms, 70 C, model (uV)", "model", "model_held_end_uv"),
+    ("HOLD at the end of 32 ms, 70 C, extracted (uV)", "model", "extracted_held_end_uv"),
     ("droop agreement", "model", "droop_agreement"),
     ("leakage into HOLD at 27 C (fA)", "model", "leakage_27c_fa"),
-    ("droop 224 ms at 27 C, model (uV)", "model", "model_droop_long_uv"),
-    ("droop 224 ms at 27 C, extracted (uV)", "model", "extracted_droop_long_uv"),
+    ("HOLD at the end of 224 ms, 27 C, model (uV)", "model", "model_held_end_long_uv"),
+    ("HOLD at the end of 224 ms, 27 C, extracted (uV)", "model", "extracted_held_end_long_uv"),
     ("droop agreement, 224 ms at 27 C", "model", "droop_agreement_long"),
     ("trim code, model / whole", "model", "trim_code"),
     ("", "whole", "trim_code"),
     ("trim residual (mV)", "model", "trim_residual_mv"),
-    ("pedestal (uV)", "model", "pedestal_uv"),
+    ("S2's charge over Ch (uV)", "model", "s2_charge_shift_uv"),
     ("buffer offset (mV)", "model", "buffer_offset_mv"),
     ("buffer offset drift 0 to 70 C (mV)", "model", "buffer_drift_mv"),
     ("refresh step, whole (mV)", "whole", "step_mv"),
@@ -48,7 +50,7 @@ def figures(folder, bench, corner):
 def main(folder):
     found = {(bench, corner): figures(folder, bench, corner)
              for bench in ("model", "whole") for corner in CORNERS}
-    print(f"{'':38}" + "".join(f"{corner:>12}" for corner in CORNERS))
+    print(f"{'':48}" + "".join(f"{corner:>12}" for corner in CORNERS))
     for label, bench, name in ROWS:
         cells = []
         for corner in CORNERS:
@@ -56,7 +58,7 @@ def main(folder):
             if value is None:
                 raise TableError(f"{bench} at {corner} printed no {name}")
             cells.append(f"{float(value):>12.4g}")
-        print(f"{label:38}" + "".join(cells))
+        print(f"{label:48}" + "".join(cells))
     print("Model figures are estimates from block runs at the corner; the droop bench and the "
           "whole bench run the extracted hold core.")
 

@@ -227,3 +227,63 @@ def test_hold_shift_takes_away_the_normal_refresh_error():
 def test_hold_shift_against_a_baseline_of_either_sign_and_order(error, baseline, expected):
     case = refresh_case(hold_error=error, first_error=baseline)
     assert shift(case, baseline=baseline) == pytest.approx(expected, rel=1e-6)
+
+
+def held_wave(spike_height, lasting, end, spike_width=5e-9, opens=3e-3, stop=35.2e-3):
+    """HOLD at 0 before S2 opens at opens, a triangular spike of spike_height and spike_width
+    just after, then lasting, drifting linearly to end at opens + 32 ms."""
+    edge = opens + 50e-9
+    time = np.concatenate((np.linspace(0, opens, 301),
+                           [edge, edge + spike_width / 2, edge + spike_width],
+                           np.linspace(edge + 2 * spike_width, stop, 3201)))
+    finish = opens + 32e-3
+    hold = np.where(time < edge, 0.0,
+                    lasting + (end - lasting) * np.clip((time - edge) / (finish - edge), 0, 1))
+    hold[301:304] = [0.0, spike_height, lasting]
+    return time, hold
+
+
+@pytest.mark.parametrize("spike_height, lasting, end", [(25.3e-6, -6.4e-6, -7.9e-6),
+                                                        (-25.3e-6, 6.4e-6, 7.9e-6)])
+def test_held_deviation_leaves_the_spike_out_in_either_sign(spike_height, lasting, end):
+    time, hold = held_wave(spike_height, lasting, end)
+    droop = measure.held_deviation(time, hold, 0.0, 3e-3, 35e-3)
+    assert droop == pytest.approx(end, abs=0.05e-6)
+    assert measure.spike(time, hold, 0.0, 3e-3, 35e-3) == pytest.approx(spike_height)
+    assert measure.held_level(time, hold, 0.0, 35e-3) == pytest.approx(end, abs=0.01e-6)
+
+
+def test_held_deviation_takes_the_worst_end_in_either_order():
+    time, hold = held_wave(0.0, -9e-6, 2e-6)
+    assert measure.held_deviation(time, hold, 0.0, 3e-3, 35e-3) == pytest.approx(-9e-6, abs=0.05e-6)
+    time, hold = held_wave(0.0, 2e-6, -9e-6)
+    assert measure.held_deviation(time, hold, 0.0, 3e-3, 35e-3) == pytest.approx(-9e-6, abs=0.05e-6)
+
+
+def test_a_spike_longer_than_the_window_counts():
+    time, hold = held_wave(25e-6, 0.0, 0.0, spike_width=20e-6)
+    assert measure.held_deviation(time, hold, 0.0, 3e-3, 35e-3) == pytest.approx(25e-6, rel=0.1)
+
+
+def test_a_spike_between_output_points_counts_with_its_area():
+    # 1 us at 20 uV on the averaging window is 20 uV; a 0.1 us one is 2 uV, not 0 or 20
+    time, hold = held_wave(40e-6, 0.0, 0.0, spike_width=0.1e-6)
+    assert measure.held_deviation(time, hold, 0.0, 3e-3, 35e-3) == pytest.approx(2e-6, rel=0.02)
+
+
+def test_a_factor_of_two_in_the_drift_is_caught():
+    time, hold = held_wave(0.0, 0.0, -16e-6)
+    assert measure.held_deviation(time, hold, 0.0, 3e-3, 35e-3) == pytest.approx(-16e-6, abs=0.05e-6)
+
+
+def test_held_window_past_the_run_fails():
+    time, hold = held_wave(0.0, 0.0, -8e-6, stop=30e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.held_deviation(time, hold, 0.0, 3e-3, 35e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.held_level(time, hold, 0.0, 35e-3)
+
+
+def test_trailing_mean_of_a_short_wave_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.trailing_mean(np.array([0.0, 0.5e-6]), np.array([0.0, 1.0]), 1e-6)

@@ -25,22 +25,21 @@ def terms(charge=2e-15, peak=0.0, leakage=0.0, capacitance=CH):
 
 
 def test_pedestal_over_ch():
-    assert bench.predicted_droop(terms(), 32e-3) == pytest.approx(50e-6)
+    assert bench.predicted_end(terms(), 32e-3) == pytest.approx(50e-6)
 
 
 def test_a_factor_of_two_in_ch_is_caught():
-    assert bench.predicted_droop(terms(capacitance=2 * CH), 32e-3) == pytest.approx(25e-6)
+    assert bench.predicted_end(terms(capacitance=2 * CH), 32e-3) == pytest.approx(25e-6)
 
 
-def test_the_peak_of_the_edge_counts_when_it_is_the_worst():
-    assert bench.predicted_droop(terms(charge=0.4e-15, peak=1e-15), 32e-3) == pytest.approx(25e-6)
+def test_the_peak_of_the_edge_does_not_count():
+    assert bench.predicted_end(terms(charge=0.4e-15, peak=1e-15), 32e-3) == pytest.approx(10e-6)
 
 
-def test_leakage_of_the_opposite_sign_does_not_cancel_the_pedestal():
-    # 2 fC, then -100 fA for 32 ms: HOLD ends 30 uV up but was 50 uV up after the edge
-    assert bench.predicted_droop(terms(leakage=-100e-15), 32e-3) == pytest.approx(50e-6)
-    # the same leakage over 224 ms ends 510 uV down
-    assert bench.predicted_droop(terms(leakage=-100e-15), 224e-3) == pytest.approx(510e-6)
+def test_leakage_adds_with_its_sign():
+    # 2 fC, then -100 fA: HOLD ends 30 uV down after 32 ms and 510 uV down after 224 ms
+    assert bench.predicted_end(terms(leakage=-100e-15), 32e-3) == pytest.approx(-30e-6)
+    assert bench.predicted_end(terms(leakage=-100e-15), 224e-3) == pytest.approx(-510e-6)
 
 
 def white_spectra(resistance, kelvin):

@@ -137,3 +137,52 @@ def hold_shift(time, hold, vbg, s2, bgen, threshold, change, baseline=0.0, settl
     held = value_at(time, hold, opens[-1] + settle)
     shifts.append(abs(hold[-1] - held))
     return float(max(shifts))
+
+
+def _area(time, value, when):
+    """Integral of value from the first sample to each time in when, the waveform taken as
+    linear between samples, as ngspice interpolates it."""
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    k = np.clip(np.searchsorted(time, when, side="right") - 1, 0, len(time) - 2)
+    span = time[k + 1] - time[k]
+    slope = np.divide(value[k + 1] - value[k], span, out=np.zeros_like(span), where=span > 0)
+    into = when - time[k]
+    return cumulative[k] + into * (value[k] + slope * into / 2)
+
+
+def trailing_mean(time, value, window):
+    """Mean of value over the window before each moment where that mean can bend: every sample
+    and every sample plus window, from window after the first sample to the last. A spike that
+    lies between two output points still counts with its whole area."""
+    if not window > 0 or len(time) < 2 or time[-1] - time[0] < window:
+        raise MeasureError("the waveform is shorter than the averaging window")
+    when = np.unique(np.concatenate((time, time + window)))
+    when = when[(when >= time[0] + window) & (when <= time[-1])]
+    return when, (_area(time, value, when) - _area(time, value, when - window)) / window
+
+
+def held_deviation(time, hold, level, start, stop, window=1e-6):
+    """Signed worst deviation of HOLD from level between start and stop, as a stage that
+    averages over window sees it. Spikes much shorter than window are left out."""
+    value_at(time, hold, start - window)
+    value_at(time, hold, stop)
+    when, mean = trailing_mean(time, hold, window)
+    inside = (when >= start) & (when <= stop)
+    if not np.any(inside):
+        raise MeasureError("no averaged sample lies in the hold window")
+    deviation = mean[inside] - level
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
+def held_level(time, hold, level, at, window=1e-6):
+    """Deviation of HOLD from level at time at, averaged over the window before it."""
+    return mean_between(time, hold, at - window, at) - level
+
+
+def spike(time, hold, level, start, stop):
+    """Signed worst deviation of HOLD from level between start and stop, unfiltered."""
+    value_at(time, hold, start)
+    value_at(time, hold, stop)
+    inside = (time >= start) & (time <= stop)
+    deviation = hold[inside] - level
+    return float(deviation[np.argmax(np.abs(deviation))])
