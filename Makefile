@@ -1,5 +1,7 @@
 # LITHE build and checks
 PYTHON ?= python3
+# simulations at once in the longer sweeps (model, corners, crossings, reach)
+JOBS ?= 3
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -34,8 +36,11 @@ typ: deps rtl gds
 	@signoff sim signoff/lithe.toml whole --corner tt --out build/typ > build/typ.txt 2>&1 & \
 	sim=$$!; log=build/typ/spec/whole/tt/command.log; \
 	while [ ! -f $$log ] && kill -0 $$sim 2>/dev/null; do sleep 1; done; \
-	[ -f $$log ] && tail -n +1 --pid=$$sim -f $$log | grep -v '^bg_en pulse'; \
-	wait $$sim; status=$$?; echo; cat build/typ.txt; exit $$status
+	[ -f $$log ] && tail -n +1 --pid=$$sim -f $$log | grep --line-buffered -v '^bg_en pulse'; \
+	wait $$sim; status=$$?; echo; cat build/typ.txt; \
+	echo "signoff labels every row of signoff/lithe.toml \"on the schematic\". This run simulated" \
+		"$$(cd build/typ/netlists && ls *.spice | grep -v schematic | sed 's/.spice$$//' | xargs)" \
+		"from their extracted layouts (build/typ/netlists)."; exit $$status
 
 # Python packages of the benches and tests
 deps: build/deps.stamp
@@ -49,7 +54,7 @@ build/deps.stamp: requirements.txt
 # fixed-seed mismatch samples of the whole circuit at each corner and the tc bench's ten at
 # tt; the figures go into doc/corners.rst
 corners: deps rtl gds
-	-signoff sim sweeps/corners.toml whole startup tm10 droop tc -j 6 --out build/corners
+	-signoff sim sweeps/corners.toml whole startup tm10 droop tc -j $(JOBS) --out build/corners
 	$(PYTHON) sweeps/corners_doc.py corners
 
 # each block's shortest bench at the crossings of the specification's ranges, and the whole
@@ -57,19 +62,19 @@ corners: deps rtl gds
 CROSSINGS := slow_cold,fast_hot_low,ss_bcs,ff_wcs,sf_wide,fs_wide,sf_cold_wide,ss_cold_wide
 crossings: deps rtl gds
 	-signoff sim sweeps/crossings.toml biasstart bgstart bgloop pm guardloop droop seqtest tc \
-		--corner $(CROSSINGS) -j 2 --out build/crossings/blocks
-	-signoff sim sweeps/crossings.toml whole tm10 --corner fast_hot_low,ff_wcs -j 2 \
+		--corner $(CROSSINGS) -j $(JOBS) --out build/crossings/blocks
+	-signoff sim sweeps/crossings.toml whole tm10 --corner fast_hot_low,ff_wcs -j $(JOBS) \
 		--out build/crossings/whole
 	$(PYTHON) sweeps/corners_doc.py crossings
 
 # spread of VOUT at code 32 and the trim's reach in sigmas, 30 samples of the tc bench a corner
 reach: deps
-	signoff sim signoff/lithe.toml tc --corner tt,slow_cold,fast_hot --samples 30 -j 3 --out build/reach
+	signoff sim signoff/lithe.toml tc --corner tt,slow_cold,fast_hot --samples 30 -j $(JOBS) --out build/reach
 	$(PYTHON) sweeps/trim_reach.py build/reach
 
 # the model at every corner beside the whole bench's figures
 model: deps rtl gds
-	signoff sim signoff/lithe.toml model whole -j 6 --out build/model
+	signoff sim signoff/lithe.toml model whole -j $(JOBS) --out build/model
 	$(PYTHON) model/table.py build/model
 
 # datasheet plots in doc/plots, each from its bench runs in build/plots
@@ -82,9 +87,13 @@ plots: deps rtl gds
 	$(PYTHON) doc/plots/noise_spectrum.py build/plots/tt
 
 # the production droop screen: make screen START=a.csv END=b.csv
+# make ends every failed recipe with its own status 2, so the screen's status (0 pass, 1 a part
+# failed, 2 no verdict) is printed as its last line; python3 -m screen returns it as it is.
 screen:
 	@test -n "$(START)" -a -n "$(END)" || { echo "usage: make screen START=a.csv END=b.csv"; exit 2; }
-	$(PYTHON) -m screen $(START) $(END)
+	@$(PYTHON) -m screen $(START) $(END); status=$$?; \
+	case $$status in 0) verdict="every part passed" ;; 1) verdict="a part FAILED" ;; \
+	*) verdict="no verdict" ;; esac; echo "screen status $$status: $$verdict"; exit $$status
 
 test: deps rtl
 	sh tests/rtl/run.sh
@@ -110,9 +119,11 @@ build/layout/lithe_bandgap.lef build/layout/lithe_bandgap.spice &: layout/lithe_
 
 .PHONY: layout pictures
 layout: gds
-	signoff extract signoff/lithe_hold.toml lithe_hold
-	signoff run signoff/lithe_hold.toml --out build/layout/signoff
-	signoff run signoff/lithe_bandgap.toml --out build/layout/signoff
+	signoff run signoff/lithe_hold.toml --out build/layout/signoff/lithe_hold
+	signoff run signoff/lithe_bandgap.toml --out build/layout/signoff/lithe_bandgap
+	@for core in lithe_hold lithe_bandgap; do \
+		echo "== $$core, extracted (build/layout/signoff/$$core/spec/values.csv)"; \
+		cat build/layout/signoff/$$core/spec/values.csv; done
 
 pictures: gds
 	$(PYTHON) layout/plot.py

@@ -61,19 +61,26 @@ class Corner:
         analog = (ROOT / "spice/lithe_analog.sp").read_text()
         return "\n".join([f"* {title}", header, self.netlist, analog, body, ".end", ""])
 
-    def run(self, name, text):
+    def run(self, name, text, show=None):
         """Run one deck in the corner's folder and return its standard output; a failed run
-        raises."""
+        raises. Output lines that match the pattern show are printed as they come."""
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         notes = self.folder / f"{name}.err"
         deck.write_text(text)
-        # ngspice's notes go to stderr and would split the lines that a bench parses
+        # ngspice's notes go to stderr and would split the lines that a bench parses.
+        # stdbuf keeps ngspice's own output line by line, so a long search shows as it runs.
         with open(log, "w") as output, open(notes, "w") as errors:
-            status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                    stdout=output, stderr=errors)
+            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name],
+                                       cwd=self.folder, stdout=subprocess.PIPE, stderr=errors,
+                                       text=True, errors="replace")
+            for line in process.stdout:
+                output.write(line)
+                if show and re.match(show, line):
+                    print(line.rstrip())
+            process.wait()
         result = log.read_text(errors="replace")
         checked = result + notes.read_text(errors="replace")
-        if status.returncode != 0 or re.search(r"(?m)^Error|fatal|aborted", checked):
+        if process.returncode != 0 or re.search(r"(?m)^Error|fatal|aborted", checked):
             raise MeasureError(f"ngspice failed on {deck}, see {log} and {notes}")
         return result

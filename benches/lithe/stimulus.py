@@ -69,8 +69,9 @@ def trim_table(corner):
         body += (f"op\nlet vo = v(vout) + {GROUND}\nlet vb = v(xdut.vbg) + {GROUND}\n"
                  "let idd = -i(vdd)\n"
                  f'echo "trim {code} $&vo $&vb $&idd"\n')
+    print(f"trim search at 27 C over {CODES} codes: code, VOUT, VBG, supply current")
     body += "quit\n.endc\n"
-    log = corner.run("trim", corner.deck("trim search at 27 C", body, temp=27))
+    log = corner.run("trim", corner.deck("trim search at 27 C", body, temp=27), show=r"trim \d+ ")
 
     found = {}
     for code, vout, vbg, idd in re.findall(r"(?m)^trim (\d+) (\S+) (\S+) (\S+)$", log):
