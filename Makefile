@@ -5,7 +5,7 @@ JOBS ?= 3
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl gds flow typ corners crossings reach model screen plots test signoff pending clean
+.PHONY: all deps rtl gds flow typ corners crossings reach spread model screen plots test signoff pending clean
 
 all: rtl gds flow
 
@@ -71,6 +71,14 @@ crossings: deps rtl gds
 reach: deps
 	signoff sim signoff/lithe.toml tc --corner tt,slow_cold,fast_hot --samples 30 -j $(JOBS) --out build/reach
 	$(PYTHON) sweeps/trim_reach.py build/reach
+
+# spread of VOUT at code 32 on the extracted core and on its strip-level schematic, 100
+# fixed-seed samples of the tc bench at tt each
+spread: deps gds
+	signoff sim signoff/lithe_bandgap.toml tc --corner tt --samples 100 -j $(JOBS) --out build/spread/extracted
+	signoff sim signoff/lithe_bandgap.toml tc --corner tt --samples 100 -j $(JOBS) --schematic \
+		--out build/spread/schematic
+	$(PYTHON) sweeps/trim_reach.py --spread build/spread/extracted build/spread/schematic
 
 # the model at every corner beside the whole bench's figures
 model: deps rtl gds

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Spread of VOUT at code 32 and the trim's reach in sigmas, from a 30-sample tc run
-(make reach: signoff sim signoff/lithe.toml tc --samples 30 --out build/reach)."""
+"""Spread of VOUT at code 32 and the trim's reach in sigmas (make reach), and the spread of two
+netlists of the core compared (make spread)."""
 import math
 import re
 import sys
@@ -10,10 +10,12 @@ CORNERS = ["tt", "slow_cold", "fast_hot"]
 TARGET = 1.2
 NAMES = ["vout_code0_v", "vout_code32_v", "vout_code63_v"]
 
-# 2.5 % and 97.5 % points of chi-square with 29 degrees of freedom, for a 95 % interval of
-# sigma from 30 samples
-CHI2_LOW = {29: 16.047}
-CHI2_HIGH = {29: 45.722}
+# 2.5 % and 97.5 % points of chi-square, for a 95 % interval of sigma from 30 and 100 samples,
+# and of F with 99 and 99 degrees of freedom, for two sigmas from 100 samples each
+CHI2_LOW = {29: 16.047, 99: 73.361}
+CHI2_HIGH = {29: 45.722, 99: 128.422}
+F_LOW = {(99, 99): 0.6728}
+F_HIGH = {(99, 99): 1.4862}
 
 
 class ReachError(Exception):
@@ -46,7 +48,7 @@ def sigma_interval(values):
     """Sample sigma of values and its 95 % interval."""
     count = len(values)
     if count - 1 not in CHI2_LOW:
-        raise ReachError(f"{count} samples: the interval is tabled for 30 only")
+        raise ReachError(f"{count} samples: the interval is tabled for 30 and 100 only")
     mean = sum(values) / count
     sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (count - 1))
     scale = count - 1
@@ -85,8 +87,36 @@ def main(folder):
     print("========== ========= =================== ================== ==================")
 
 
+def spread(first, second, corner="tt"):
+    """Sigma of VOUT at code 32 in two runs of the same samples, and whether their ratio of
+    variances lies outside the 95 % band that two equal spreads would give."""
+    found = []
+    for folder in (first, second):
+        values = [sample[1] for sample in read_samples(folder, corner)]
+        found.append((len(values), *sigma_interval(values)))
+    key = (found[0][0] - 1, found[1][0] - 1)
+    if key not in F_LOW:
+        raise ReachError(f"{found[0][0]} and {found[1][0]} samples: the F band is tabled for "
+                         "100 and 100 only")
+    ratio = (found[0][2] / found[1][2]) ** 2
+    return found, ratio, (F_LOW[key], F_HIGH[key])
+
+
+def main_spread(first, second):
+    found, ratio, (low, high) = spread(first, second)
+    for folder, (count, mean, sigma, (sigma_low, sigma_high)) in zip((first, second), found):
+        print(f"{folder}: {count} samples at tt, VOUT at code 32 {mean:.4f} V, sigma "
+              f"{sigma * 1e3:.1f} mV ({sigma_low * 1e3:.1f} to {sigma_high * 1e3:.1f})")
+    differ = "differ" if not low <= ratio <= high else "do not differ"
+    print(f"variance ratio {ratio:.3f}, 95 % band for equal spreads {low:.3f} to {high:.3f}: "
+          f"the spreads {differ}")
+
+
 if __name__ == "__main__":
     try:
-        main(Path(sys.argv[1] if len(sys.argv) > 1 else "build/reach"))
+        if len(sys.argv) == 4 and sys.argv[1] == "--spread":
+            main_spread(Path(sys.argv[2]), Path(sys.argv[3]))
+        else:
+            main(Path(sys.argv[1] if len(sys.argv) > 1 else "build/reach"))
     except ReachError as error:
         sys.exit(f"error: {error}")

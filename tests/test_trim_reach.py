@@ -57,3 +57,34 @@ def test_a_corner_with_no_samples_fails(tmp_path):
     alternating(tmp_path)
     with pytest.raises(trim_reach.ReachError, match="fast_hot"):
         trim_reach.read_samples(tmp_path, "fast_hot")
+
+
+def hundred(folder, spread):
+    for sample in range(1, 101):
+        middle = 1.2 - spread if sample % 2 else 1.2 + spread
+        write_run(folder, "tt", sample, middle - 0.08, middle, middle + 0.08)
+
+
+def test_two_equal_spreads_do_not_differ(tmp_path):
+    hundred(tmp_path / "a", 0.010)
+    hundred(tmp_path / "b", 0.011)
+    found, ratio, (low, high) = trim_reach.spread(tmp_path / "a", tmp_path / "b")
+    assert found[0][2] == pytest.approx(0.010 * math.sqrt(100 / 99))
+    assert found[0][3][0] == pytest.approx(found[0][2] * math.sqrt(99 / 128.422))
+    assert ratio == pytest.approx((10 / 11) ** 2)
+    assert low < ratio < high
+
+
+@pytest.mark.parametrize("first, second", [(0.010, 0.013), (0.013, 0.010)])
+def test_spreads_a_third_apart_differ_in_either_order(tmp_path, first, second):
+    hundred(tmp_path / "a", first)
+    hundred(tmp_path / "b", second)
+    _, ratio, (low, high) = trim_reach.spread(tmp_path / "a", tmp_path / "b")
+    assert not low <= ratio <= high
+
+
+def test_a_spread_of_other_sample_counts_fails(tmp_path):
+    hundred(tmp_path / "a", 0.01)
+    alternating(tmp_path / "b")
+    with pytest.raises(trim_reach.ReachError, match="100 and 100"):
+        trim_reach.spread(tmp_path / "a", tmp_path / "b")
