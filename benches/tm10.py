@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""tm10: HOLD across a TM=10 entry, with ATEST preset to 0 V through the pad and 10 pF.
-
-Each refresh leaves a pedestal and a sampling error on HOLD, the droop rows' business. A
-reference run with TM=00 gives that error for the first normal refresh at this corner, and
-the shift judged here is what a TM=10 entry adds to it."""
+"""tm10: HOLD across a TM=10 entry, with ATEST preset to 0 V through the pad and 10 pF."""
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -52,7 +48,9 @@ def main():
     starts = measure.rising_edges(wave["time"], wave["bgen"], half)
     if len(starts) < 2:
         raise measure.MeasureError("the TM=00 reference run has no refresh after START")
-    # the first normal refresh begins at the second BG_EN rising edge, after START
+    # Every refresh leaves its own pedestal and sampling error on HOLD, which the droop rows
+    # judge. The shift judged here is what a TM=10 entry adds to that of the first normal
+    # refresh, which begins at the second BG_EN rising edge, after START.
     baseline = measure.refresh_error(wave["time"], wave["hold"], wave["vbg"], wave["s2"], half,
                                      starts[1])
     print(f"normal_refresh_error_uv = {baseline * 1e6:.2f}")

@@ -1,18 +1,4 @@
-"""Output noise of the sampled reference from .noise spectra.
-
-A Sampled Voltage Reference, section 2.5.1: an ideal sampler with a zero-order hold turns the
-input spectrum S_in into
-
-    S_h(f) = sinc^2(pi f Ts) * sum_n S_in(f - n / Ts)            (equation 2.13)
-
-with sinc(x) = sin(x) / x. Spectra here are one-sided, in V^2/Hz, so the sum runs over
-|f - n / Ts| for n from -N to N. White noise of density S0 and bandwidth B comes out as
-2 B / fs S0 sinc^2 (equation 2.14), and a pure 1/f spectrum from 1 mHz gains a factor of about
-1.31 in rms from 0.1 to 10 Hz, because the images near each multiple of fs fold back too.
-
-The output estimate adds three parts as powers: the core's noise at HOLD through Rs and Ch,
-sampled and held, kT/C of Ch, sampled and held, and the buffer's own noise at VOUT.
-"""
+"""Output noise of the sampled reference from .noise spectra."""
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
@@ -37,7 +23,16 @@ def spectrum_at(frequency, spectrum, at):
 
 
 def held_spectrum(frequency, spectrum, period, band, aliases, chunk=4000):
-    """S_h at the frequencies band (equation 2.13), folding aliases images each side."""
+    """The held output's density at the frequencies band, folding aliases images each side.
+
+    A sampler with a zero-order hold turns the input spectrum S_in into
+
+        S_h(f) = sinc^2(pi f Ts) * sum_n S_in(f - n / Ts)
+
+    (A Sampled Voltage Reference, section 2.5.1, equation 2.13). Spectra here are one-sided,
+    so the sum runs over |f - n / Ts|. White noise of density S0 and bandwidth B comes out as
+    2 B / fs S0 sinc^2 (equation 2.14), and a pure 1/f spectrum from 1 mHz gains about 1.31 in
+    rms from 0.1 to 10 Hz, because the images near each multiple of fs fold back too."""
     band = np.asarray(band, dtype=float)
     folded = np.zeros_like(band)
     for start in range(-aliases, aliases + 1, chunk):
@@ -79,7 +74,9 @@ def held_white_share(period, low=0.1, high=10.0):
 
 
 def output_estimate(hold, resistor, buffer, capacitance, kelvin, period, low=0.1, high=10.0):
-    """rms parts and total of the output noise from low to high.
+    """rms parts and total of the output noise from low to high: the core's noise at HOLD
+    through Rs and Ch, sampled and held, kT/C of Ch, sampled and held, and the buffer's own
+    noise at VOUT, added as powers.
 
     hold is (frequency, V^2/Hz) at HOLD with S1 and S2 closed, resistor the share of that
     spectrum that Rs makes (its kT/C part), and buffer the buffer's own spectrum at VOUT. The

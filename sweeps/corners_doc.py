@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Writes one section of doc/corners.rst from the spec tables of a make corners or make
-crossings run (build/corners, or build/crossings/blocks and build/crossings/whole), keeping the
-other section as it is."""
+"""Writes one section of doc/corners.rst (make corners, make crossings)."""
 import csv
 import re
 import sys

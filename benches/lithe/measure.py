@@ -1,11 +1,8 @@
-"""Waveform measures of the LITHE benches.
-
-Every function takes sampled waveforms as NumPy arrays and raises MeasureError
-when the waveform cannot give the figure, so a bench never prints a default.
-"""
+"""Waveform measures of the benches."""
 import numpy as np
 
 
+# Raised wherever a waveform cannot give its figure, so that no bench prints a default
 class MeasureError(Exception):
     pass
 

@@ -1,9 +1,9 @@
 * lithe_seq under Verilator, with a kit buffer on every line
-* The deck that includes this file defines the d_cosim model lithe_seq_rtl, since only the deck
-* knows the project root, for example
+
+* Only the including deck knows the project root, so it defines the d_cosim model, for example
 * .model lithe_seq_rtl d_cosim simulation="$ROOT/build/rtl/lithe_seq_cosim.so"
-* It also sets .param ground, the level of node 0 above VSS, since the bridges' levels are
-* taken against node 0.
+* It also sets .param ground, the level of node 0 above VSS, against which the bridges' levels
+* are taken.
 
 .subckt lithe_seq_drv VDDL VSS CLK EN TM0 TM1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + BGEN BGENB S1 S1B S2 S2B G GB SEL1 SEL1B SEL2 SEL2B EN_OUT EN_OUTB
