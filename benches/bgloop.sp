@@ -23,7 +23,7 @@ Rsel2b sel2b_s sel2b 1k
 Vcell vdd vdd_cell 0
 XBIAS vdd 0 hi lo ib_bg ib_gd ib_buf lithe_bias
 XLBUF ib_buf ib_buf vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBG vdd_cell 0 hi lo ib_bg lo lo lo lo lo hi hi hi hi hi hi lo vbg vbgf lithe_bandgap
+XBG vdd_cell 0 hi lo ib_bg hi hi hi hi hi lo vbg vbgf lithe_bandgap
 XHOLD vbgf mid hold guard hi lo hi lo lo hi 0 lithe_hold
 XGUARD vdd 0 hi ib_gd hold guard lithe_guard
 XMUX vdd 0 guard vbg lo hi sel2 sel2b atest lithe_mux

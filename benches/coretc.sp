@@ -50,7 +50,7 @@ XQP36 pc pc 0 0 npn13G2 Nx=1 selft=0
 Vdd vdd 0 {vdd}
 Vcell vdd vdd_cell 0
 XBIAS vdd 0 en enb ib_bg ib_gd ib_buf lithe_bias
-XBG vdd_cell 0 en enb ib_bg t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vbg vbgf lithe_bandgap
+XBG vdd_cell 0 en enb ib_bg tb0 tb1 tb2 tb3 tb4 tb5 vbg vbgf lithe_bandgap
 XLGD ib_gd ib_gd vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLBUF ib_buf ib_buf vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Chold vbgf 0 40p
@@ -62,12 +62,6 @@ Ren en_s en 1k
 Renb enb_s enb 1k
 Vlow low 0 0
 Vhigh high 0 {vdd}
-Rt0 low t0 1k
-Rt1 low t1 1k
-Rt2 low t2 1k
-Rt3 low t3 1k
-Rt4 low t4 1k
-Rt5 high t5 1k
 Rtb0 high tb0 1k
 Rtb1 high tb1 1k
 Rtb2 high tb2 1k

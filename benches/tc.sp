@@ -1,7 +1,7 @@
 * tc: VOUT over 0 to 70 C after one trim at 27 C, core, hold and buffer held in the TM=01 state
 
 XBIAS vdd 0 h_en h_enb ib_bg ib_gd ib_buf lithe_bias
-XBG vdd 0 h_en h_enb ib_bg t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vbg vbgf lithe_bandgap
+XBG vdd 0 h_en h_enb ib_bg tb0 tb1 tb2 tb3 tb4 tb5 vbg vbgf lithe_bandgap
 XHOLD vbgf mid hold guard h_en h_enb h_en h_enb h_enb h_en 0 lithe_hold
 XGUARD vdd 0 h_en ib_gd hold guard lithe_guard
 XBUF vdd 0 h_en h_enb ib_buf hold vout lithe_buffer
@@ -34,12 +34,6 @@ Btb2 tb2_s 0 V = {vdd} - V(t2_s)
 Btb3 tb3_s 0 V = {vdd} - V(t3_s)
 Btb4 tb4_s 0 V = {vdd} - V(t4_s)
 Btb5 tb5_s 0 V = {vdd} - V(t5_s)
-Rt0 t0_s t0 1k
-Rt1 t1_s t1 1k
-Rt2 t2_s t2 1k
-Rt3 t3_s t3 1k
-Rt4 t4_s t4 1k
-Rt5 t5_s t5 1k
 Rtb0 tb0_s tb0 1k
 Rtb1 tb1_s tb1 1k
 Rtb2 tb2_s tb2 1k

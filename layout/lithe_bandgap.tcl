@@ -39,6 +39,26 @@ proc cut {layer below above x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# Paints an obstruction layer over the outline but for the given pins: the kit's paint table
+# turns TopMetal1 and TopMetal2 under obsm6 and obsm7 into obstruction, which would take
+# their pins with it.
+proc cover {layer west south east north {pins {}}} {
+    tech unlock $layer
+    set ys [list $south $north]
+    foreach pin $pins {lappend ys [lindex $pin 1] [lindex $pin 3]}
+    set ys [lsort -real -unique $ys]
+    foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
+        set x $west
+        foreach pin [lsort -real -index 0 $pins] {
+            lassign $pin px1 py1 px2 py2
+            if {$py1 >= $y2 || $py2 <= $y1} continue
+            if {$px1 > $x} {rect $layer $x $y1 $px1 $y2}
+            set x $px2
+        }
+        if {$x < $east} {rect $layer $x $y1 $east $y2}
+    }
+}
+
 # Wiring
 # Every terminal ends in a metal3 pin that a stub takes straight to its net's metal4 track in
 # a channel. Metal5 risers join a net's tracks across channels and reach the ports at the
@@ -78,7 +98,7 @@ proc fixed {net x1 y1 x2 y2} {
 }
 
 proc riser {net x {top ""}} {
-    global tracks
+    global tracks spans
     set levels {}
     foreach track $tracks($net) {
         lassign $track kind level x1 x2
@@ -91,17 +111,17 @@ proc riser {net x {top ""}} {
         lappend levels $level
     }
     if {$top ne ""} {lappend levels $top}
+    set spans($net,$x) [lsort -real $levels]
     rect metal5 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$levels] - 0.145}] [expr {$x + 0.1}] \
         [expr {[tcl::mathfunc::max {*}$levels] + 0.145}]
 }
 
-proc terminal {net x {use analog} {class inout}} {
-    rect metal5 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 2.0
-    box values [snap [expr {$x - 0.1}]]um 0um [snap [expr {$x + 0.1}]]um 0.3um
-    label $net c metal5
+proc terminal {net layer x1 y1 x2 y2 {use analog}} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $net c $layer
     port make
     port use $use
-    port class $class
+    port class inout
 }
 
 # Transistors
@@ -187,13 +207,13 @@ proc chain {group length first last prefix} {
 }
 
 # Strip array
-# Strips stand side by side on one centre line, equal neighbours at poly space (Gat.b) and
-# unequal ones 0.4 apart (Sal.d). The inner heads of a column of two stacked strips come out
-# beside them. Each head takes a metal3 stub to its net's metal4 track above or below the
-# array, VSS outermost over the p+ ring, and a net with heads on both sides is joined on
-# metal5 at the right. The 0.5 um heads get a taller metal2 pad for M2.d. Returns the tracks
-# by net and the bounding box.
-proc strips {x0 y0 width entries} {
+# Strips stand side by side on one centre line at one gap, so that every strip has the same
+# surroundings: poly space (Gat.b) where all are equal, 0.4 um where lengths differ (Sal.d).
+# The inner heads of a column of two stacked strips come out beside them. Each head takes a
+# metal3 stub to its net's metal4 track above or below the array, VSS outermost over the p+
+# ring, and a net with heads on both sides is joined on metal5 at the right. The 0.5 um
+# heads get a taller metal2 pad for M2.d. Returns the tracks by net and the bounding box.
+proc strips {x0 y0 width gap entries} {
     set inner [expr {$width / 2.0 - 0.3}]
     set columns {}
     foreach entry $entries {
@@ -212,24 +232,18 @@ proc strips {x0 y0 width entries} {
 
     # columns and heads
     set tallest 0
-    set previous ""
-    set x [expr {$x0 + 0.95}]
+    set x [expr {$x0 + 0.95 - $width - $gap}]
     set heads {}
     foreach column $columns {
-        set profile {}
         set low 0
         set high 0
         foreach strip $column {
             lassign $strip length top bottom offset
             set low [expr {min($low, $offset - $length / 2.0 - 0.43)}]
             set high [expr {max($high, $offset + $length / 2.0 + 0.43)}]
-            lappend profile $length $offset
         }
         set tallest [expr {max($tallest, $high - $low)}]
-        if {$previous ne ""} {
-            set x [expr {$x + $width + ($profile eq $previous ? 0.18 : 0.40)}]
-        }
-        set previous $profile
+        set x [expr {$x + $width + $gap}]
         set xc [snap [expr {$x + $width / 2.0}]]
         foreach strip $column {
             lassign $strip length top bottom offset kind
@@ -407,9 +421,11 @@ set npn(top) $ring(y2)
 
 # Core resistor array
 # R1, both halves of R2 and the trim segments, each centred on the middle column. The last
-# two trim segments of each half share a column.
-set columns {R2B R2A B5 A5 R1 B4 A4 R2B R2A B5 A5 A10 A2 B3 A3 R2B R2A R1 B5 A5 R2B R2A B4 A4
-    R1 B5 A5 R2B R2A R1 R2A R2B A5 B5 R1 A4 B4 R2A R2B A5 B5 R1 R2A R2B A3 B3 B2 B10 A5 B5 R2A
+# two trim segments of each half share a column. Segments 2, 1 and 0 of both halves stand
+# two columns each side of the middle R1 strip, which puts both halves' centroids within
+# 0.05 um of the centre (layout/strips.py).
+set columns {R2B R2A B5 A5 R1 B4 A4 R2B R2A B5 A5 B3 A3 R2B R2A R1 B5 A5 R2B R2A B4 A4 R1 B5
+    A5 R2B R2A A10 B2 R1 A2 B10 R2A R2B A5 B5 R1 A4 B4 R2A R2B A5 B5 R1 R2A R2B A3 B3 A5 B5 R2A
     R2B A4 B4 R1 A5 B5 R2A R2B}
 foreach {group length first last prefix} {
     R1 59.45 b c r1_  R2A 59.45 top ta5 r2a_  R2B 59.45 top tb5 r2b_
@@ -426,7 +442,7 @@ foreach group $columns {
     set queue($group) [lrange $queue($group) 1 end]
 }
 lappend strips {59.45 VSS VSS}
-set result [strips 60.0 $band 2.0 $strips]
+set result [strips 60.0 $band 2.0 0.40 $strips]
 dict for {net rects} $result {
     if {$net eq "bbox"} {set core [lindex $rects]; continue}
     foreach r $rects {fixed $net {*}$r}
@@ -530,7 +546,7 @@ foreach group $columns {
     set queue($group) [lrange $queue($group) 1 end]
 }
 lappend strips {59.85 VSS VSS}
-set result [strips 2.0 $band 0.5 $strips]
+set result [strips 2.0 $band 0.5 0.18 $strips]
 dict for {net rects} $result {
     if {$net eq "bbox"} {set divider $rects; continue}
     foreach r $rects {fixed $net {*}$r}
@@ -562,37 +578,112 @@ foreach {net x} {
 } {
     riser $net $x
 }
-set ports {VDD 95.0 VSS 97.0 EN 99.0 ENB 101.0 IB 103.0 VBGF 105.0 VBG 22.0}
-for {set k 0} {$k < 6} {incr k} {
-    lappend ports TRIMB$k [expr {$right - 12.0 - $k}]
-}
-foreach {net x} $ports {
-    riser $net $x 0.0
-    terminal $net $x
-}
 riser x [expr {$cc(x) - 10.0}] $cc(y)
 riser ccz $ccz(x) $cc(y)
-foreach net {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5} x {230 231 232 233 234 235} {
-    terminal $net $x signal input
-}
 
 # Outline
-# NoMetFiller keeps the chip's metal fill off the matched arrays.
+# Every layer keeps 2 um inside the outline, more than its largest spacing to a neighbour
+# (NW.b1's 1.8 um between wells of different nets, TM1.b's 1.64 um), and TopMetal2 keeps
+# 5 um (TM2.bR). Only the ports reach the edge.
 units microns
 select top cell
 lassign [box values] west south east north
 units internal
-rect fillblock 0 0 $east $north
+set margin 2.0
+set outline(west) [expr {floor($west) - $margin}]
+set outline(south) [expr {floor(min($south, 0.0)) - $margin}]
+set outline(east) [expr {ceil($east) + $margin}]
+set outline(north) [expr {ceil($north) + $margin}]
+
+# Supply straps
+# VSS and VDD come in on TopMetal2 straps across the whole width, at the bottom, so that the
+# chip can feed them from either side.
+set strap(VSS) [expr {$outline(south) + 5.0}]
+set strap(VDD) [expr {$outline(south) + 12.0}]
+foreach net {VSS VDD} use {ground power} {
+    set straps($net) [list $outline(west) $strap($net) $outline(east) [expr {$strap($net) + 4.6}]]
+    terminal $net metal7 {*}$straps($net) $use
+}
+
+# Signal ports
+# Each riser runs down to the bottom edge, the ports 2 um or more apart.
+set ports {EN 99.0 ENB 101.0 IB 103.0 VBGF 105.0 VBG 22.0}
+for {set k 0} {$k < 6} {incr k} {
+    lappend ports TRIMB$k [expr {$right - 12.0 - 2.0 * $k}]
+}
+foreach {net x} $ports {
+    riser $net $x [expr {$outline(south) + 0.145}]
+    terminal $net metal5 [expr {$x - 0.1}] $outline(south) [expr {$x + 0.1}] [expr {$outline(south) + 0.3}]
+}
+
+# Shield
+# A VSS lid of TopMetal1 strips, 3.8 um at a 5.44 um pitch (under TM1.d's 70 %), covers the
+# cell but for the Miller capacitor, whose top plate is on TopMetal1: no TopMetal1 wire fits
+# between the strips, and every metal5 riser of VBG, VBGF, x, a and b lies under them.
+# TopMetal2 strips of 4.6 um at a 7 um pitch cover everything above it, as over the hold
+# core. One strip sits on the VDD riser and gives the VDD strap its own piece. Metal5 VSS
+# risers and the straps ground the lid.
+set lid(pitch) 5.44
+set lid(half) 1.9
+set keep [list [expr {$ccz(x) - 0.9 - 1.64}] [expr {$cc(y) - 23.1 - 1.64}] \
+    [expr {$cc(x) + 23.1 + 1.64}] [expr {$cc(y) + 23.1 + 1.64}]]
+set cuts [list $keep [list 95.0 [expr {$strap(VDD) - 1.64}] 95.0 [expr {$strap(VDD) + 6.24}]]]
+set bands {}
+for {set y [expr {$strap(VSS) + 14.0}]} {$y + 4.6 <= $outline(north) - 5.0} {set y [expr {$y + 7.0}]} {
+    rect metal7 [expr {$outline(west) + 5.0}] $y [expr {$outline(east) - 5.0}] [expr {$y + 4.6}]
+    lappend bands $y
+}
+set bands [linsert $bands 0 $strap(VSS)]
+set first [expr {int(ceil(($outline(west) + $margin + $lid(half) - 95.0) / $lid(pitch)))}]
+for {set k $first} {95.0 + $k * $lid(pitch) + $lid(half) <= $outline(east) - $margin} {incr k} {
+    set x [expr {95.0 + $k * $lid(pitch)}]
+    set pieces [list [list [expr {$outline(south) + $margin}] [expr {$outline(north) - $margin}]]]
+    foreach cut $cuts {
+        lassign $cut x1 y1 x2 y2
+        if {$x + $lid(half) <= $x1 || $x - $lid(half) >= $x2} continue
+        set kept {}
+        foreach piece $pieces {
+            lassign $piece low high
+            if {$y1 - $low >= 1.64} {lappend kept [list $low [expr {min($high, $y1)}]]}
+            if {$high - $y2 >= 1.64} {lappend kept [list [expr {max($low, $y2)}] $high]}
+        }
+        set pieces $kept
+    }
+    foreach piece $pieces {
+        lassign $piece low high
+        rect metal6 [expr {$x - $lid(half)}] $low [expr {$x + $lid(half)}] $high
+        set over {}
+        foreach y $bands {
+            if {$y >= $low + 0.5 && $y + 4.6 <= $high - 0.5} {lappend over $y}
+        }
+        if {$over eq ""} {error "a lid piece at $x meets no TopMetal2 strip"}
+        foreach y [lmap {y next third} $over {set y}] {
+            stack metal6 metal7 $x [expr {$y + 2.3}]
+        }
+    }
+}
+rect metal6 [expr {95.0 - $lid(half)}] $strap(VDD) [expr {95.0 + $lid(half)}] [expr {$strap(VDD) + 4.6}]
+riser VDD 95.0 [expr {$strap(VDD) + 2.3}]
+stack metal5 metal7 95.0 [expr {$strap(VDD) + 2.3}]
+foreach x {14.0 85.0} {
+    set off [expr {$x - 95.0 - round(($x - 95.0) / $lid(pitch)) * $lid(pitch)}]
+    if {abs($off) > $lid(half) - 0.63} {error "VSS riser at $x is not under the lid"}
+    lassign $spans(VSS,$x) low next
+    stack metal5 metal6 $x [expr {($low + $next) / 2.0}]
+}
+
+# NoMetFiller keeps the chip's metal fill off the matched arrays.
+rect fillblock $outline(west) $outline(south) $outline(east) $outline(north)
 
 select top cell
 gds write lithe_bandgap.gds
 
 # Abstract
-# lef write -hide obstructs each layer over the extent of what is drawn on it, so the
-# lower metals are drawn across the whole cell as obstructions, once the GDS is written.
-foreach layer {obsm1 obsm2 obsm3 obsm4 obsm5} {
-    tech unlock $layer
-    rect $layer 0 0 $east $north
+# lef write -hide obstructs each layer over the extent of what is drawn on it, so every
+# metal is drawn across the whole cell as an obstruction, once the GDS is written.
+foreach layer {obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {
+    set holes [expr {$layer eq "obsm7" ? [list $straps(VSS) $straps(VDD)] : {}}]
+    cover $layer $outline(west) $outline(south) $outline(east) $outline(north) $holes
 }
 lef write lithe_bandgap -hide
 quit -noprompt

@@ -31,25 +31,51 @@ proc pin {name layer x1 y1 x2 y2 {use analog} {class inout}} {
     port class $class
 }
 
+# Paints an obstruction layer over the outline but for the given pins: the kit's paint table
+# turns TopMetal1 and TopMetal2 under obsm6 and obsm7 into obstruction, which would take
+# their pins with it.
+proc cover {layer west south east north {pins {}}} {
+    tech unlock $layer
+    set ys [list $south $north]
+    foreach pin $pins {lappend ys [lindex $pin 1] [lindex $pin 3]}
+    set ys [lsort -real -unique $ys]
+    foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
+        set x $west
+        foreach pin [lsort -real -index 0 $pins] {
+            lassign $pin px1 py1 px2 py2
+            if {$py1 >= $y2 || $py2 <= $y1} continue
+            if {$px1 > $x} {rect $layer $x $y1 $px1 $y2}
+            set x $px2
+        }
+        if {$x < $east} {rect $layer $x $y1 $east $y2}
+    }
+}
+
 # Outline
-# TopMetal2 strips of 4.6 um at a 7 um pitch shield the whole core, and the outline is
-# set by them. Solid TopMetal2 over 30 um wide fails Slt.c, and 4.6 um in 7 keeps the
-# shield under TM2.d's 70 %. The pins leave at the bottom edge.
-set outline(west) -87.8
-set outline(east) 87.8
-set outline(south) -4.6
+# TopMetal2 strips of 4.6 um at a 7 um pitch shield the whole core, and they set its frame.
+# Solid TopMetal2 over 30 um wide fails Slt.c, and 4.6 um in 7 keeps the shield under
+# TM2.d's 70 %. The outline keeps 5 um around the frame, TopMetal2's largest spacing to a
+# neighbour (TM2.bR), which is more than any other layer's. The pins leave at the bottom
+# edge.
+set frame(west) -87.8
+set frame(east) 87.8
+set frame(south) -4.6
 set shield(strip) 4.6
 set shield(pitch) 7.0
 set shield(count) 27
-set outline(north) [expr {$outline(south) + $shield(count) * $shield(pitch) - $shield(pitch) + $shield(strip)}]
+set frame(north) [expr {$frame(south) + $shield(count) * $shield(pitch) - $shield(pitch) + $shield(strip)}]
+foreach side {west south east north} way {-1 -1 1 1} {
+    set outline($side) [expr {$frame($side) + $way * 5.0}]
+}
 
 # Fill blocking
 # NoMetFiller keeps every metal's fill out, and Activ:nofill and GatPoly:nofill keep out
-# active and poly fill. The per-metal nofill layers are not used: Magic reads them back
+# active and poly fill. These two stay inside the frame, so that no neighbour's merge with
+# them past GFil.i's 400 um by 400 um. The per-metal nofill layers are not used: Magic reads them back
 # as tiles on the metal planes, which hide the wiring's coupling from the extraction.
 foreach layer {obsactive obspoly} {
     tech unlock $layer
-    rect $layer $outline(west) $outline(south) $outline(east) $outline(north)
+    rect $layer $frame(west) $frame(south) $frame(east) $frame(north)
 }
 rect fillblock $outline(west) $outline(south) $outline(east) $outline(north)
 
@@ -96,7 +122,7 @@ foreach {name type w step gate left right} $switches {
     set gx1 [expr {$x($name) - 0.115}]
     set gx2 [expr {$x($name) + 0.115}]
     rect metal2 $gx1 [expr {$contact - 0.145}] $gx2 [expr {$contact + 0.5}]
-    rect metal2 $gx1 -4.6 $gx2 [expr {0.145 - $contact}]
+    rect metal2 $gx1 $outline(south) $gx2 [expr {0.145 - $contact}]
 }
 
 # Sources and drains
@@ -137,10 +163,10 @@ set centre 90.2
 place xch $array 0 $centre
 set bottom [expr {$centre - 84.9}]
 set top [expr {$centre + 84.9}]
-rect metal5 $outline(west) 3.0 $outline(east) $bottom
-rect metal5 $outline(west) $top $outline(east) [expr {$top + 2.0}]
-rect metal5 $outline(west) 3.0 -84.9 [expr {$top + 2.0}]
-rect metal5 84.9 3.0 $outline(east) [expr {$top + 2.0}]
+rect metal5 $frame(west) 3.0 $frame(east) $bottom
+rect metal5 $frame(west) $top $frame(east) [expr {$top + 2.0}]
+rect metal5 $frame(west) 3.0 -84.9 [expr {$top + 2.0}]
+rect metal5 84.9 3.0 $frame(east) [expr {$top + 2.0}]
 rect metal6 -84.1 2.4 84.1 4.4
 foreach column {-63.9 -21.3 21.3 63.9} {
     rect metal6 [expr {$column - 0.82}] 4.4 [expr {$column + 0.82}] [expr {$centre - 85.2}]
@@ -168,7 +194,7 @@ foreach side {-1 1} {
     via metal2 metal3 [expr {$side * 0.5}] -1.6
     via metal2 metal3 [expr {$side * 0.5}] -4.2
 }
-rect metal3 -0.75 $outline(south) 0.75 -1.3
+rect metal3 -0.75 $frame(south) 0.75 -1.3
 via metal3 metal4 0 $bus(GUARD)
 
 # VSS from the nMOS rings up to the capacitor ring
@@ -183,17 +209,17 @@ rect metal5 7.3 0 7.9 3.0
 # The TopMetal1 ring keeps 1.64 um clear of the top plates and of HOLD's strap, so a
 # TopMetal1 wire beside the cell sees VSS. It meets the metal5 ring and the shield's
 # strips at the sides.
-rect metal6 $outline(west) $outline(south) [expr {$outline(west) + 2.0}] $outline(north)
-rect metal6 [expr {$outline(east) - 2.0}] $outline(south) $outline(east) $outline(north)
-rect metal6 $outline(west) $outline(south) $outline(east) [expr {$outline(south) + 2.0}]
-rect metal6 $outline(west) [expr {$outline(north) - 2.0}] $outline(east) $outline(north)
-rect metal7 $outline(west) $outline(south) [expr {$outline(west) + 2.0}] $outline(north)
-rect metal7 [expr {$outline(east) - 2.0}] $outline(south) $outline(east) $outline(north)
+rect metal6 $frame(west) $frame(south) [expr {$frame(west) + 2.0}] $frame(north)
+rect metal6 [expr {$frame(east) - 2.0}] $frame(south) $frame(east) $frame(north)
+rect metal6 $frame(west) $frame(south) $frame(east) [expr {$frame(south) + 2.0}]
+rect metal6 $frame(west) [expr {$frame(north) - 2.0}] $frame(east) $frame(north)
+rect metal7 $frame(west) $frame(south) [expr {$frame(west) + 2.0}] $frame(north)
+rect metal7 [expr {$frame(east) - 2.0}] $frame(south) $frame(east) $frame(north)
 for {set k 0} {$k < $shield(count)} {incr k} {
-    set y [expr {$outline(south) + $k * $shield(pitch)}]
+    set y [expr {$frame(south) + $k * $shield(pitch)}]
     set gap [expr {$y + ($shield(pitch) + $shield(strip)) / 2}]
-    rect metal7 $outline(west) $y $outline(east) [expr {$y + $shield(strip)}]
-    foreach side [list [expr {$outline(west) + 1.0}] [expr {$outline(east) - 1.0}]] {
+    rect metal7 $frame(west) $y $frame(east) [expr {$y + $shield(strip)}]
+    foreach side [list [expr {$frame(west) + 1.0}] [expr {$frame(east) - 1.0}]] {
         via metal6 metal7 $side [expr {$y + $shield(strip) / 2}]
         if {$gap > 4.0 && $gap < $top} {
             via metal5 metal6 $side $gap
@@ -202,28 +228,35 @@ for {set k 0} {$k < $shield(count)} {incr k} {
 }
 
 # Ports
-# VBGF drops from its bus, and MID goes on down S1's riser.
+# VBGF drops from its bus, and MID goes on down S1's riser. GUARD leaves on its flanks
+# beside HOLD, so that the chip's wiring can guard HOLD on.
 set riser [expr {$x(xs1p) + 0.415}]
 rect metal4 -6.3 $outline(south) -5.9 $bus(VBGF)
 rect metal3 [expr {$riser - 0.1}] $outline(south) [expr {$riser + 0.1}] $bus(MID)
-pin VBGF metal4 -6.3 -4.6 -5.9 -4.3
-pin MID metal3 [expr {$riser - 0.1}] -4.6 [expr {$riser + 0.1}] -4.3
-pin HOLD metal2 -0.1 -4.6 0.1 -4.3
-pin GUARD metal3 -0.75 -4.6 -0.35 -4.3
-foreach {name type w step gate left right} $switches {
-    pin $gate metal2 [expr {$x($name) - 0.115}] -4.6 [expr {$x($name) + 0.115}] -4.3 signal input
+set edge $outline(south)
+set label [expr {$edge + 0.3}]
+pin VBGF metal4 -6.3 $edge -5.9 $label
+pin MID metal3 [expr {$riser - 0.1}] $edge [expr {$riser + 0.1}] $label
+pin HOLD metal2 -0.1 $edge 0.1 $label
+foreach side {-1 1} {
+    pin GUARD metal2 [expr {$side * 0.4}] $edge [expr {$side * 0.6}] $label
 }
-pin VSS metal6 $outline(west) 100.0 [expr {$outline(west) + 2.0}] 102.0 ground
+foreach {name type w step gate left right} $switches {
+    pin $gate metal2 [expr {$x($name) - 0.115}] $edge [expr {$x($name) + 0.115}] $label signal input
+}
+set vss [list $outline(west) 100.0 $frame(west) 102.0]
+rect metal6 {*}$vss
+pin VSS metal6 {*}$vss ground
 
 select top cell
 gds write lithe_hold.gds
 
 # Abstract
-# lef write -hide obstructs each layer over the extent of what is drawn on it, so the
-# lower metals are drawn across the whole cell as obstructions, once the GDS is written.
-foreach layer {obsm1 obsm2 obsm3 obsm4 obsm5} {
-    tech unlock $layer
-    rect $layer $outline(west) $outline(south) $outline(east) $outline(north)
+# lef write -hide obstructs each layer over the extent of what is drawn on it, so every
+# metal is drawn across the whole cell as an obstruction, once the GDS is written.
+foreach layer {obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {
+    set holes [expr {$layer eq "obsm6" ? [list $vss] : {}}]
+    cover $layer $outline(west) $outline(south) $outline(east) $outline(north) $holes
 }
 lef write lithe_hold -hide
 quit -noprompt
