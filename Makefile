@@ -108,7 +108,7 @@ build/layout/lithe_bandgap.lef build/layout/lithe_bandgap.spice &: layout/lithe_
 		spice/lithe_bandgap.sp
 	sh layout/draw.sh
 
-.PHONY: layout pictures
+.PHONY: layout pictures abut
 layout: gds
 	signoff extract signoff/lithe_hold.toml lithe_hold
 	signoff run signoff/lithe_hold.toml --out build/layout/signoff
@@ -116,6 +116,10 @@ layout: gds
 
 pictures: gds
 	$(PYTHON) layout/plot.py
+
+# each drawn core's margin inside its outline, and the kit's DRC of four copies abutted 2 by 2
+abut: gds
+	$(PYTHON) layout/abut.py build/abut build/layout/lithe_bandgap.gds build/layout/lithe_hold.gds
 
 clean:
 	rm -rf build
