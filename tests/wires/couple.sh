@@ -1,8 +1,7 @@
 #!/bin/sh
-# Coupling from each test wire into a drawn core's held or sensitive nets:
-# sh tests/wires/couple.sh GDS OUT CASE...
-# The cell is the GDS file's name. A wire that lands on the VSS shield joins VSS and is
-# reported as such.
+# Test-wire couplings: sh tests/wires/couple.sh GDS OUT CASE...
+# The cell is the GDS file's name, and its held or sensitive nets are read. A wire that lands
+# on the VSS shield joins VSS and is reported as such.
 set -e
 gds=$(realpath "$1")
 cell=$(basename "$gds" .gds)

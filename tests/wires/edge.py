@@ -1,5 +1,4 @@
-"""HOLD during a sample with one edge on a test wire over the bandgap core:
-edge.py WIRE_SPICE OUT [CORNER]
+"""HOLD after an edge on a test wire: edge.py WIRE_SPICE OUT [CORNER]
 
 WIRE_SPICE is a test copy's extraction from couple.sh. The wire's capacitances to VBGF, VBG,
 x, a and b go into a copy of the core's extracted netlist (build/layout/lithe_bandgap.spice)
