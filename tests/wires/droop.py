@@ -45,7 +45,8 @@ def main():
     config = pathlib.Path("signoff/lithe_hold.toml").read_text()
     config = config.split("# Planted faults")[0]
     config = re.sub(r'layout = ".*"', f'layout = "{gds}"', config)
-    config += f'\n[[bench]]\nname = "droop_wire"\ndeck = "{out}/droop_wire.sp"\nas_printed = ["droop_uv"]\n'
+    config += (f'\n[[bench]]\nname = "droop_wire"\ndeck = "{out}/droop_wire.sp"\n'
+              'post = "python3 benches/held.py"\nas_printed = ["droop_uv"]\n')
     (out / "wire.toml").write_text(config)
     # 70 C, as the droop row is run
     subprocess.run(["signoff", "sim", str(out / "wire.toml"), "droop_wire", "--corner", corner,
