@@ -66,11 +66,11 @@ echo "vbg_v = $&vref"
 
 alter @IV[acmag] = 1
 ac dec 20 10 100Meg
-let vpad = v(vbg)
+let v_pad = v(vbg)
 alter @IV[acmag] = 0
 alter @II[acmag] = 1
 ac dec 20 10 100Meg
-let ipad = (v(vbg) - v(xbg.top)) / $ra
+let i_pad = (v(vbg) - v(xbg.top)) / $ra
 
 alter @II[acmag] = 0
 alter vsel2 dc = 0
@@ -84,55 +84,55 @@ if icell < 3 or vref < 1.1 or vref > 1.3
 end
 alter @IV[acmag] = 1
 ac dec 20 10 100Meg
-let vnopad = v(vbg)
+let v_no_pad = v(vbg)
 alter @IV[acmag] = 0
 alter @II[acmag] = 1
 ac dec 20 10 100Meg
-let inopad = (v(vbg) - v(xbg.top)) / $ra
+let i_no_pad = (v(vbg) - v(xbg.top)) / $ra
 
 * Tv = -vy/vx, vx = vy + Ra; Ti = (current into the amplifier side) / (current into Ra)
-let tvpad = -ac1.vpad / (ac1.vpad + $ra)
-let tipad = (1 - ac2.ipad) / ac2.ipad
-let tpad = (tvpad * tipad - 1) / (tvpad + tipad + 2)
-let tvnopad = -ac3.vnopad / (ac3.vnopad + $ra)
-let tinopad = (1 - inopad) / inopad
-let tnopad = (tvnopad * tinopad - 1) / (tvnopad + tinopad + 2)
+let tv_pad = -ac1.v_pad / (ac1.v_pad + $ra)
+let ti_pad = (1 - ac2.i_pad) / ac2.i_pad
+let t_pad = (tv_pad * ti_pad - 1) / (tv_pad + ti_pad + 2)
+let tv_no_pad = -ac3.v_no_pad / (ac3.v_no_pad + $ra)
+let ti_no_pad = (1 - i_no_pad) / i_no_pad
+let t_no_pad = (tv_no_pad * ti_no_pad - 1) / (tv_no_pad + ti_no_pad + 2)
 
-let magpad = mag(tpad)
-let phpad = 180 / pi * cph(tpad)
-let magnopad = mag(tnopad)
-let phnopad = 180 / pi * cph(tnopad)
+let mag_pad = mag(t_pad)
+let phase_pad = 180 / pi * cph(t_pad)
+let mag_no_pad = mag(t_no_pad)
+let phase_no_pad = 180 / pi * cph(t_no_pad)
 
 * sentinels, a failed measure keeps them
-let ugfpad = -1
-let ugfnopad = -1
-meas ac ugfpad when magpad=1 fall=1
-meas ac ugfnopad when magnopad=1 fall=1
-if ugfpad < 0 or ugfnopad < 0
+let ugf_pad = -1
+let ugf_no_pad = -1
+meas ac ugf_pad when mag_pad=1 fall=1
+meas ac ugf_no_pad when mag_no_pad=1 fall=1
+if ugf_pad < 0 or ugf_no_pad < 0
   echo "error: no unity-gain crossing"
   quit 1
 end
-let phasepad = 1000
-let phasenopad = 1000
-let gainpad = -1
-meas ac phasepad find phpad at=$&ugfpad
-meas ac phasenopad find phnopad at=$&ugfnopad
-meas ac gainpad find magpad at=10
-if phasepad > 999 or phasenopad > 999 or gainpad < 0
+let phase_at_ugf_pad = 1000
+let phase_at_ugf_no_pad = 1000
+let gain_pad = -1
+meas ac phase_at_ugf_pad find phase_pad at=$&ugf_pad
+meas ac phase_at_ugf_no_pad find phase_no_pad at=$&ugf_no_pad
+meas ac gain_pad find mag_pad at=10
+if phase_at_ugf_pad > 999 or phase_at_ugf_no_pad > 999 or gain_pad < 0
   echo "error: loop phase or gain not measured"
   quit 1
 end
 
-let pm_pad_deg = 180 + phasepad
-let pm_nopad_deg = 180 + phasenopad
-let pm_deg = min(pm_pad_deg, pm_nopad_deg)
-let ugf_pad_khz = ugfpad / 1e3
-let ugf_nopad_khz = ugfnopad / 1e3
-let gain_db = 20 * log10(gainpad)
+let pm_pad_deg = 180 + phase_at_ugf_pad
+let pm_no_pad_deg = 180 + phase_at_ugf_no_pad
+let pm_deg = min(pm_pad_deg, pm_no_pad_deg)
+let ugf_pad_khz = ugf_pad / 1e3
+let ugf_no_pad_khz = ugf_no_pad / 1e3
+let gain_db = 20 * log10(gain_pad)
 echo "pm_pad_deg = $&pm_pad_deg"
-echo "pm_nopad_deg = $&pm_nopad_deg"
+echo "pm_no_pad_deg = $&pm_no_pad_deg"
 echo "ugf_pad_khz = $&ugf_pad_khz"
-echo "ugf_nopad_khz = $&ugf_nopad_khz"
+echo "ugf_no_pad_khz = $&ugf_no_pad_khz"
 echo "loop_gain_db = $&gain_db"
 echo "pm_deg = $&pm_deg"
 .endc

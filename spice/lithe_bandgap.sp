@@ -1,6 +1,5 @@
 * lithe_bandgap
 .subckt lithe_bandgap VDD VSS EN ENB IB TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 VBG VBGF
-* Junctions of every MOS: as = ad = W*0.34u, ps = pd = 2*(W+0.34u).
 * The switches are 1 um long, so that a gate pin fits between the source and drain pins of
 * the drawing, and they are strong enough at that length.
 

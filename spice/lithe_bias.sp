@@ -1,6 +1,5 @@
 * lithe_bias
 .subckt lithe_bias VDD VSS EN ENB IB_BG IB_GD IB_BUF
-* Junctions of every MOS: as = ad = W*0.34u, ps = pd = 2*(W+0.34u).
 * sg13_hv_nmos draws a drain-to-bulk current that rises steeply with its drain voltage (ff, 70 C,
 * 100 nA: about 0.6 nA at 2.8 V, 1 pA at 1.6 V), and that current follows the supply. So no nMOS
 * here has its drain above about 2.1 V at 3.6 V; pMOS diodes and a pMOS cascode take up the

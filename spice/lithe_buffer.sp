@@ -1,6 +1,5 @@
 * lithe_buffer
 .subckt lithe_buffer VDD VSS EN ENB IB IN OUT
-* Junctions of every MOS: as = ad = W*0.34u, ps = pd = 2*(W+0.34u).
 
 * bias, 100 nA in
 XMREF IB IB VDD VDD sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit, takes IB

@@ -1,5 +1,4 @@
 * lithe_hold: guarded sample-and-hold core
-* Junction rule for single-finger MOS of width W: as=ad=0.34u*W, ps=pd=2*(W+0.34u).
 .subckt lithe_hold VBGF MID HOLD GUARD S1 S1B S2 S2B G GB VSS
 
 * S1, core side to MID

@@ -1,5 +1,4 @@
 * lithe_mux: test mux onto ATEST
-* Junction rule for single-finger MOS of width W: as=ad=0.34u*W, ps=pd=2*(W+0.34u).
 .subckt lithe_mux VDD VSS IN1 IN2 SEL1 SEL1B SEL2 SEL2B OUT
 
 * SEL1, GUARD to ATEST
