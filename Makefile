@@ -5,7 +5,7 @@ JOBS ?= 3
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl gds flow typ corners crossings reach spread model screen plots test signoff pending clean
+.PHONY: all deps rtl gds flow typ corners crossings reach spread model screen plots test signoff pending datasheet clean
 
 all: rtl gds flow
 
@@ -112,6 +112,10 @@ signoff: rtl gds
 
 pending:
 	@cat signoff/pending
+
+# the datasheet's electrical table from the reports of make signoff (or CI) in build/signoff
+datasheet:
+	$(PYTHON) doc/electrical.py
 
 # hold and bandgap cores with their LEF abstracts, drawn from their scripts into build/layout,
 # and the bandgap core's netlist for the benches; make layout runs the two cores' own sign-off

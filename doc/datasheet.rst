@@ -61,229 +61,14 @@ ATEST     output    analog         test output, high impedance in normal operati
 Electrical characteristics
 --------------------------
 
-The figures come from ``signoff run signoff/lithe.toml`` on this tree (S: schematic blocks with
-the extracted hold and bandgap cores), from ``signoff run signoff/lithe_hold.toml`` (H), from
-``make corners`` with five fixed-seed mismatch samples of the whole circuit at each corner (M),
-from ``make crossings`` (X, doc/corners.rst), and from the model bench (model). Typical is tt
-(tt MOS and passives, 3.0 V, 27 C). Minimum and maximum are over tt, slow_cold (ss, wcs, 2.7 V,
-0 C) and fast_hot (ff, bcs, 3.6 V, 70 C). Droop and leakage figures are at 70 C at each corner
-unless the row says otherwise. The droop is set by a spike of about 1 ns while S2's two halves
-turn off. HOLD ends the hold within 8 uV of its level before S2 opened at every corner.
+.. include:: electrical.rst
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 9 9 9 9 14 20
-
-   * - Parameter
-     - Min
-     - Typ
-     - Max
-     - Unit
-     - Limit
-     - Run and source
-   * - Output voltage error from 1.200 V after the trim at 27 C, two refreshes
-     - 0.04
-     - 0.04
-     - 1.03
-     - mV
-     - 3 at tt, 12
-     - whole, S
-   * - The same over 15 mismatch samples
-     - 0.15
-     -
-     - 1.68
-     - mV
-     - 12
-     - whole, M
-   * - Box TC over 0 to 70 C after one trim at 27 C
-     - 4.4
-     - 7.0
-     - 7.0
-     - ppm/C
-     - 100 (40 at tt, stretch)
-     - tc, S
-   * - The same, worst of 10 mismatch samples at tt, and of 10 at each of the eight crossings
-     - 3.9
-     -
-     - 10.1 and 14.0
-     - ppm/C
-     - 100
-     - tc, S and X (X ran the schematic core)
-   * - Average supply current from VDD, whole circuit
-     - 2.35
-     - 2.86
-     - 3.70
-     - uA
-     - 4.5 at tt
-     - whole, S (the limit holds at tt)
-   * - Output step at a refresh, peak
-     - 0.006
-     - 0.011
-     - 0.023
-     - mV
-     - 2
-     - whole, S
-   * - The same over 15 mismatch samples
-     - 0.006
-     -
-     - 0.023
-     - mV
-     - 2
-     - whole, M
-   * - Droop of HOLD over a 32 ms hold with the pedestal, worst deviation from the level before S2 opens, 70 C
-     - 14.6
-     - 18.6
-     - 25.3
-     - uV
-     - 500 (150 stretch)
-     - droop, extracted core, S and H
-   * - The same, ten mismatch samples at tt
-     - 18.3
-     -
-     - 18.9
-     - uV
-     - 500 (the project's own)
-     - droop, extracted core, S
-   * - Pedestal, worst deviation over the 2 ms after S2 opens, 70 C
-     - 14.6
-     - 18.6
-     - 25.3
-     - uV
-     - 50 (the project's own)
-     - droop, extracted core, S and H
-   * - The droop from the model, max(abs(Q_peak), abs(Q_S2), abs(Q_S2 + I_leak T)) / Ch
-     - 12.6
-     - 15.8
-     - 20.9
-     - uV
-     -
-     - model (agreement 0.10 to 0.22 against 1)
-   * - Droop over a 224 ms hold at 27 C, model and extracted
-     - 12.2 and 14.3
-     - 15.4 and 18.2
-     - 20.3 and 24.6
-     - uV
-     -
-     - model (agreement 0.49 to 0.58 against 1, floor 2 uV)
-   * - Leakage into HOLD at 70 C, and at 27 C
-     - -1.27 and -0.20
-     - -1.15 and -0.18
-     - -1.07 and -0.17
-     - fA
-     -
-     - model, extracted core
-   * - HOLD shift for a 0.3 V step of VDD during a hold, from 1 ms after each edge
-     - 7.6
-     - 9.2
-     - 27.7
-     - uV
-     - 10 (the project's own, missed at fast_hot)
-     - supply, S
-   * - VOUT kick at the edges of that step, for about 1 ms
-     - 0.88
-     - 0.89
-     - 1.00
-     - mV
-     -
-     - supply, S
-   * - Output noise, 0.1 to 10 Hz, estimate
-     - 24.9
-     - 26.4
-     - 28.7
-     - uVrms
-     - 40
-     - model, from .noise and kT/C with aliasing
-   * - Settling from EN to within 1 mV of the final value
-     - 1.43
-     - 1.75
-     - 2.11
-     - ms
-     - 5
-     - startup, S
-   * - Output buffer phase margin, 20 to 200 pF load
-     - 64.0
-     - 67.1
-     - 109.3
-     - deg
-     - 55
-     - pm, S (worst at 200 pF)
-   * - Bandgap loop phase margin, with and without the ATEST load
-     - 59.8
-     - 63.7
-     - 66.7
-     - deg
-     - 55
-     - bgloop, S
-   * - Guard follower phase margin, heaviest load
-     - 90.2
-     - 90.3
-     - 90.3
-     - deg
-     - 55
-     - guardloop, S
-   * - Bandgap start from BG_EN to within 0.5 mV
-     - 0.051
-     - 0.066
-     - 0.081
-     - ms
-     - 1
-     - bgstart, S
-   * - Bias start from EN to within 2 %
-     - 0.002
-     - 0.002
-     - 0.002
-     - ms
-     - 1
-     - biasstart, S
-   * - Trim step at VOUT (mean, and the largest nominal step)
-     - 2.40
-     - 2.40
-     - 2.45
-     - mV
-     - 2.5
-     - tc, S
-   * - Trim range, code 0 to code 63 at tt
-     - 1.123
-     -
-     - 1.274
-     - V
-     -
-     - tc, S
-   * - Buffer offset, and its drift over 0 to 70 C
-     - -0.053
-     - -0.040
-     - -0.033
-     - mV
-     -
-     - model (drift -0.012 to -0.013 mV)
-   * - HOLD shift from a TM=10 entry
-     - 0.8
-     - 1.6
-     - 3.1
-     - uV
-     - 100 (the project's own)
-     - tm10, S
-   * - Hold capacitance Ch, extracted
-     - 36.6
-     - 40.6
-     - 44.6
-     - pF
-     -
-     - model, extracted core
-   * - Sequencer: failed checks, unknown outputs after reset
-     -
-     - 0, 0
-     -
-     -
-     - 0, 0
-     - logic (Icarus, 18.4 million checks)
-   * - Sequencer: worst slack at slow and fast with a 5 % derate, routing violations
-     -
-     - 0.115, 0
-     -
-     - ns
-     - at least 0, 0
-     - flow (OpenROAD, routed)
+The droop and the pedestal are the worst deviation of HOLD from its level before S2 opens,
+averaged over 1 us, because the output buffer passes nothing as short as the spike of a few
+nanoseconds while S2's two halves turn off one after the other. That spike is listed apart.
+The whole circuit's mismatch samples and the crossings of the specification's ranges are in
+doc/corners.rst (``make corners``, ``make crossings``), which was last run before the bandgap
+core was drawn and says so.
 
 Trim reach
 ----------
@@ -364,28 +149,32 @@ In simulation the search over all 64 codes at 27 C leaves a residual of at most 
 Integration
 -----------
 
-The hold core lithe_hold is drawn (layout/lithe_hold.tcl, ``make gds``), 175.6 by 186.6 um,
-and ships a LEF abstract (build/layout/lithe_hold.lef, Magic's ``lef write``) that obstructs
-every metal over the whole cell. Its array and switches lie under a TopMetal2 shield of VSS
-strips inside a TopMetal1 VSS ring, so chip wiring may pass over the cell but not through it.
-Without the shield a TopMetal2 line across the array coupled 14.7 fF into HOLD, and one
-1.2 V edge on it moved HOLD by 440 uV. Metal, active and poly fill are blocked over the cell.
-On its own the cell is 85 % TopMetal1 and 91 % Metal5 (the MIM plates), so the chip's fill must
-balance the density around it.
+Both drawn cores ship a LEF abstract written by Magic's ``lef write`` (``make gds``, in
+build/layout) that obstructs every metal from Metal1 to TopMetal2 over the whole cell, so chip
+wiring must go around them. Every layer of each core stays at least its own spacing rule inside
+the outline, 2 um for most layers and 5 um for TopMetal2, so a neighbour may abut the abstract
+on any side. ``make abut`` shows it with the kit's DRC of four copies of each core abutted
+two by two.
 
-The bandgap core lithe_bandgap is drawn too (layout/lithe_bandgap.tcl, ``make gds``), 258.5 by
-351.8 um, with a LEF abstract (build/layout/lithe_bandgap.lef) that obstructs Metal1 to
-Metal5 over the cell and TopMetal1 over the Miller capacitor. Its pins are on Metal5 at the
-bottom edge, and TRIM0 to TRIM5 are pins with no connection inside the core, as its schematic
-has them. The core holds no charge between refreshes, so it has no shield, and chip wiring may
-cross it on TopMetal1 beside the capacitor and on TopMetal2. Metal fill is blocked over the
-cell, which keeps it off the matched npn13G2 and rppd arrays.
+The hold core lithe_hold (layout/lithe_hold.tcl) is 185.6 by 196.6 um. Its array and switches
+lie under a TopMetal2 shield of VSS strips inside a TopMetal1 VSS ring. Without the shield a
+TopMetal2 line across the array coupled 14.7 fF into HOLD, and one 1.2 V edge on it moved HOLD
+by 440 uV. Every pin leaves at the bottom edge, and HOLD comes out on Metal2 between two GUARD
+lines. The wire from there to the buffer and guard inputs must keep GUARD beside it, so that
+what couples into HOLD outside the cell follows the held voltage. On its own the cell is 85 %
+TopMetal1 and 91 % Metal5 (the MIM plates), so the chip's fill must balance the density around
+it.
 
-Every pin of the hold core but VSS leaves at the bottom edge. HOLD comes out on Metal2 between
-two GUARD lines.
-The wire from there to the buffer and guard inputs, drawn with those blocks, must keep GUARD
-beside it, so that what couples into HOLD outside the cell follows the held voltage. ATEST may
-float in normal operation.
+The bandgap core lithe_bandgap (layout/lithe_bandgap.tcl) is 262 by 356 um. VBG, VBGF, the
+core node x and the amplifier's input pair lie under a VSS lid of TopMetal1 strips and
+TopMetal2 strips. During a sample VBGF sits on the 40 pF hold, so before the lid a TopMetal1
+wire along the VBGF riser coupled 9.9 fF into it, and one 1.2 V edge on that wire moved HOLD by
+291 uV, still 55 uV 400 us later (tests/wires, extracted test copies, tt). VDD and VSS are
+TopMetal2 straps across the bottom of the cell, reachable from either side. The signal pins
+(EN, ENB, IB, TRIMB0 to TRIMB5, VBG and VBGF) are on Metal5 at the bottom edge, at least 2 um
+apart, and are reached from below the cell. Metal fill is blocked over both cores, which keeps
+it off the matched npn13G2 and rppd arrays and the MIM array. ATEST may float in normal
+operation.
 
 Droop screen
 ------------
@@ -403,7 +192,7 @@ Plots
 -----
 
 Each plot is made by its script in doc/plots from the run that its caption names
-(``make plots``). The layout is drawn by layout/lithe_hold.tcl and plotted by layout/plot.py.
+(``make plots``). The drawn cores are plotted by layout/plot.py (``make pictures``).
 
 .. figure:: plots/vout_temperature.png
 
@@ -427,3 +216,8 @@ Each plot is made by its script in doc/plots from the run that its caption names
 
    The drawn hold core: the 4 by 4 cap_cmim array with its VSS ring, and the switches below
    it, enlarged on the right.
+
+.. figure:: lithe_bandgap.png
+
+   The drawn bandgap core with its VSS lid of TopMetal1 and TopMetal2 strips (left) and with
+   the lid hidden (right), from build/layout/lithe_bandgap.gds.

@@ -637,6 +637,127 @@ Icarus deadlock in d_cosim (R27).
    tt wrote a byte-identical waveform file under both simulators, and every one of the 26
    outputs matched over 520 ms of EN, TM=10, TM=01 and a trim change.
 
+Repairs after the drawn bandgap
+-------------------------------
+
+Figures in this section come from ``signoff run`` of signoff/lithe.toml, lithe_hold.toml and
+lithe_bandgap.toml on this tree (both cores extracted, every other block schematic) unless a
+line names another run.
+
+Droop judged on a spike that VOUT never sees (R28).
+   At S2's opening the pMOS half turns off about 5 ns before the nMOS half, the level shifters'
+   own skew, and HOLD rises by 20.1, 15.8 and 27.4 uV at tt, slow_cold and fast_hot while the
+   nMOS half still conducts, then falls back within a few nanoseconds. The droop and pedestal
+   rows took that spike as their figure, and the model was compared with it, so at fast_hot any
+   model figure from 5 to 45 uV passed. The droop bench now writes HOLD out, and
+   benches/held.py takes the droop and the pedestal as the worst deviation of HOLD averaged
+   over 1 us (over the hold and over its first 2 ms) and prints the spike apart. At the three
+   corners the droop and the pedestal are 3.2, 5.3 and 8.5 uV, and HOLD ends the hold 0.3, 2.7
+   and -7.0 uV from its level before S2 opened. Over the ten mismatch samples at tt the droop
+   lies between 2.5 and 3.9 uV. The averaged figure moved by at most 0.11 uV with the step
+   halved and with trap (the bench's own runs). A 1 us average still holds a short tail after
+   the spike: at tt HOLD sits at +2.5 uV for about 0.5 us and at +0.95 uV after 5 us, which the
+   average reads as 2.2 uV. The model now predicts the signed level at the end of the hold,
+   (Q_S2 + I_leak T) / Ch, and the agreement rows compare it with the bench's signed figure:
+   0.21, 2.72 and -7.36 uV against 0.29, 2.67 and -6.98 uV over 32 ms at 70 C, and -0.18, 2.39
+   and -7.67 uV against 0.39, 3.57 and -7.32 uV over 224 ms at 27 C (agreement 0.29, 0.59 and
+   0.16 against the 2 uV floor). With the sign of the model's term flipped, the 224 ms row at
+   fast_hot would read 6.8, and tests/test_droop_model.py shows such a flip failing that row,
+   and the 32 ms row where the shift is large enough. The 32 ms row cannot catch a sign flip of
+   a shift below about 13 uV, because the specification's floor there is 20 uV.
+
+HOLD followed the supply through the bias (R29).
+   A 0.3 V step of VDD moved IB_BUF and IB_GD by 1.2 % at fast_hot, and HOLD by 27.7 uV through
+   the buffer's input pair. XMN2's drain sat about 0.7 V below VDD, and sg13_hv_nmos draws a
+   drain-to-bulk current that rises steeply with its drain voltage at ff and 70 C, which the
+   core's loop amplifies. A cascode only moves that current to its own drain. In lithe_bias
+   every nMOS drain now sits two diode-connected pMOS below its load (XMN2 through a 64u/1u
+   cascode and two 16u/1u pMOS below PBIAS, each output through its cascode and two pMOS below
+   the output), so no nMOS drain rises above about 2.1 V at 3.6 V, and a pMOS cascode XMP3C
+   keeps XMP3's drain at PBIAS as XMP4's is. The supply_hold_shift row now reads 2.2, 1.9 and
+   2.2 uV at tt, slow_cold and fast_hot against 10 uV. At fast_hot it held with the step halved
+   and with trap (2.228 and 2.242 uV against 2.230 uV, hand-run copies of the deck). The bias
+   starts within 2.7 us at every crossing of make crossings' corners (``signoff sim
+   sweeps/crossings.toml biasstart``), and every other row of signoff/lithe.toml is met with
+   the new bias. The supply edges still kick VOUT by up to 0.9 mV and HOLD by about 60 uV
+   through the buffer's pair, and VOUT is back within 10 uV in under 100 us, not about a
+   millisecond as these notes said before (a scratch copy of the supply bench that wrote VOUT
+   out, at the three corners).
+
+Bandgap open to TopMetal wiring (R30).
+   The bandgap's abstract obstructed TopMetal1 only over the Miller capacitor and never
+   TopMetal2. A full-height 2 um TopMetal1 test wire along the VBGF riser coupled 9.9 fF into
+   VBGF, one along VBG 11.1 fF and one along x 5.3 fF (Magic extraction of test copies,
+   tests/wires/couple.sh). During a sample VBGF sits on the 40 pF hold, so a 1.2 V edge on the
+   VBGF wire moved HOLD by 291 uV at tt, still 54.7 uV 400 us later (tests/wires/edge.py; it
+   held with the step halved and with trap, 291.2 and 291.1 uV). The core now lies under a VSS
+   lid of TopMetal1 strips (3.8 um at 5.44 um) and TopMetal2 strips (4.6 um at 7 um), and the
+   abstract obstructs every metal over the whole cell. The same test wires land on the lid, and
+   a wire 1.64 um outside the cell couples at most 0.10 fF into any net (0.58 uV at HOLD). The
+   lid makes such a wire a short, and the obstruction keeps a router away. A wire in a channel
+   cut through the lid would couple as before (9.92 fF into VBGF).
+
+Layers on the abstract's edge (R31).
+   In the bandgap the NWell of XM7A and XM7C, the heads of Rs with their pSD and EXTBlock, and
+   Metal1 reached or crossed the outline, and the hold core had layers at its edge too. Every
+   layer of both cores now stays 2 um inside the outline, and TopMetal2 5 um, with only the
+   ports at the edge. ``make abut`` (layout/abut.py) checks that margin and runs the kit's DRC
+   on four copies of each core abutted two by two. Before the repair the margin check found 19
+   layers too near the edge in the bandgap and 10 in the hold core, and the hold copies gave 4
+   TM2.bR errors. The bandgap copies gave no DRC error, because copies of one cell meet clean
+   edges, which is why the margin is checked on its own. After the repair both cores give 0 and
+   0. A 3 by 3 array tripped MIM.gR, the kit's recommended limit of MIM area a chip, so the
+   check uses 2 by 2, whose copies still meet on every side and corner. The hold core's margin
+   lengthened its GUARD flanks beside HOLD, and the spike at S2's opening rose from 18.6, 14.6
+   and 25.3 to 20.1, 15.8 and 27.4 uV (GUARD to HOLD from 1.90 to 3.43 fF).
+
+Bandgap pins (R32).
+   TRIM0 to TRIM5 were ports of lithe_bandgap that nothing inside used, and VDD and VSS were
+   0.2 um Metal5 stubs marked as signals. The ports are gone, VDD and VSS are TopMetal2 straps
+   across the bottom of the cell with USE POWER and USE GROUND, and the signal ports stand at
+   least 2 um apart on Metal5. The tc row did not move (7.03, 4.40 and 5.39 ppm/C, ``signoff
+   run signoff/lithe_bandgap.toml``).
+
+Core resistors with unequal surroundings (R33).
+   Equal-length neighbours stood 0.18 um apart and unequal ones 0.40 um, so R1 faced a 0.40 um
+   gap on 10 of its 14 long edges against 6 of 20 for R2A and 8 of 20 for R2B, and the
+   single-strip trim segments sat off-centre, which put the two branches' centroids 2.742 um
+   either side of the middle. The array now has one gap of 0.40 um throughout, and segments 2,
+   1 and 0 stand two columns each side of the middle R1 strip. Every edge faces 0.40 um, and
+   the centroids lie 0.048 um either side (layout/strips.py, from the GDS before and after).
+
+Extraction and spread of VOUT (R34).
+   With 30 samples the extracted core's sigma at code 32 had read 16.4 mV against 13.0 mV on
+   the strip-level schematic. With 100 fixed-seed samples of the tc bench at tt each (``signoff
+   sim signoff/lithe_bandgap.toml tc --samples 100``, with and without ``--schematic``, on the
+   drawing before the R33 repair) the extracted core gives 15.6 mV (13.7 to 18.1 mV, 95 %) and
+   the schematic 13.7 mV (12.1 to 16.0 mV). Their variance ratio, 1.29, lies inside the 0.67 to
+   1.49 that two equal spreads give at 95 %, so the two netlists do not differ. Run with one
+   device family mismatched at a time (a scratch copy of each sample's deck with the other
+   families' typical models), npn13G2 alone gives 13.9 and 14.2 mV on the extracted core and
+   the schematic, MOS alone 2.0 and 2.0 mV, and rppd alone 0.9 and 0.8 mV. The npn13G2 carries
+   97 % of the variance on both, as the kit draws each unit's emitter area on its own. In one
+   of the 100 MOS-only samples on the schematic, the tc bench's temperature sweep lost the
+   core's operating point (VOUT 0.10 V at 25 C, then 1.150 V above 35 C) and the run failed.
+   The same seed with every family mismatched ran normally, and we have not analysed that
+   sample further. ``make spread`` repeats the comparison on the present drawing, and ``make
+   reach`` gives the trim's reach (doc/datasheet.rst).
+
+What a new user meets (R35).
+   ``make typ`` printed nothing for minutes, because make piped the bench's log through grep,
+   which buffers its output into a pipe or a file, and because the trim search's ngspice run
+   reported only when it ended. ngspice now runs line-buffered and the trim search prints each
+   code as it is simulated, grep runs line-buffered, and make typ ends by naming the netlists
+   that were extracted, since signoff labels every row of a configuration of kind models "on
+   the schematic". ngspice prints no progress in a batch transient, so the refreshes of the
+   whole bench appear when its 75 ms run ends. ``make layout`` now keeps both cores' reports
+   and prints their figures, the long sweeps take JOBS, and the model table names S2's charge
+   over Ch apart from the pedestal. make ends a failed recipe with its own status 2 whatever
+   the screen returned, so ``make screen`` prints the screen's status on its last line, and the
+   screen's own command ``python3 -m screen`` returns it (doc/screen.rst). The datasheet's
+   electrical table is written by doc/electrical.py from the sign-off reports (``make
+   datasheet``).
+
 Sequencer
 ---------
 

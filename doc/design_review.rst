@@ -9,7 +9,8 @@ diode array, Rs of 6 MOhm, the core's bias steered while it is off, the droop be
 held level) was reviewed before it was built by a reviewer who had only the specification and
 the changed plan, with hand calculation and a few scratch runs, and that added X3 to X7. R17
 to R27 come from a review of the signed-off IP (netlists, the extracted core, the model, the
-screen and the waveforms). Each finding below held and was fixed in the plan or the design,
+screen and the waveforms), and R28 to R35 from a review of the IP with the bandgap core drawn
+(netlists, GDS, abstracts and waveforms). Each finding below held and was fixed in the plan or the design,
 or stays open on signoff/pending where its row says so. The last column names the test
 or run that covers it and says whether it exists yet.
 
@@ -280,3 +281,68 @@ or run that covers it and says whether it exists yet.
        simulator's own thread.
      - tests/test_cosim_driver.py (exists), the whole and tm10 benches in every CI run, and a
        byte-identical whole run at tt under both simulators (run, recorded).
+   * - R28
+     - The droop and pedestal rows judged a spike of about 5 ns at S2's opening (25.3 uV at
+       fast_hot) that VOUT never shows, and the model was compared with it, so any model
+       figure from 5 to 45 uV passed at fast_hot and a lasting term of the wrong sign went
+       unnoticed.
+     - serious
+     - Droop and pedestal are the worst deviation of HOLD averaged over 1 us
+       (benches/held.py), the spike is printed apart, and the model's signed end-of-hold
+       level is compared with the bench's.
+     - The droop, pedestal, droop_mismatch, model_droop and model_droop_long rows, and the
+       tests of the averaging and of a flipped model term in tests/test_measure.py,
+       tests/test_held.py and tests/test_droop_model.py (exist).
+   * - R29
+     - A 0.3 V step of VDD moved HOLD by 27.7 uV at fast_hot, because XMN2's drain-to-bulk
+       current followed the supply and moved every bias current by 1.2 %.
+     - serious
+     - Every nMOS drain of lithe_bias sits two diode-connected pMOS below its load, behind a
+       cascode. The row reads 2.2, 1.9 and 2.2 uV.
+     - The supply_hold_shift row at every corner, and every row of signoff/lithe.toml with the
+       new bias, biasstart at the crossings (run, recorded).
+   * - R30
+     - The bandgap's abstract left TopMetal1 and TopMetal2 open over VBG, VBGF and x. A
+       TopMetal1 wire along the VBGF riser coupled 9.9 fF, and one edge on it moved HOLD by
+       291 uV during a sample.
+     - serious
+     - A VSS lid of TopMetal1 and TopMetal2 strips over the core, and every metal obstructed
+       over the whole cell.
+     - The lef check of signoff/lithe_bandgap.toml (exists) and the test-wire runs of
+       tests/wires on the drawing before and after (run, recorded).
+   * - R31
+     - Layers of both cores sat on or beyond the abstract's edge (NWell, pSD, EXTBlock,
+       Metal1), so an abutted neighbour would get spacing errors that the lef check does not
+       see.
+     - serious
+     - Every layer stays 2 um inside the outline, TopMetal2 5 um.
+     - make abut: the margin check and the kit's DRC of each core abutted to copies of itself
+       (exists, 0 and 0 for both cores).
+   * - R32
+     - The bandgap's supplies were 0.2 um stubs marked as signals, and TRIM0 to TRIM5 were
+       ports with no connection, interleaved at 0.5 um with TRIMB0 to TRIMB5.
+     - minor
+     - The unused ports are gone, VDD and VSS are TopMetal2 straps with USE POWER and USE
+       GROUND, and the signal ports stand at least 2 um apart.
+     - LVS and the lef check of signoff/lithe_bandgap.toml (exist).
+   * - R33
+     - The core resistors faced unequal gaps (R1 0.40 um on 10 of 14 edges) and the trim
+       segments sat off-centre, 2.74 um between the branches' centroids.
+     - minor
+     - One gap of 0.40 um throughout, and the small segments at the middle. The centroids lie
+       0.048 um either side.
+     - layout/strips.py on the GDS (run, recorded), and the tc rows (exist).
+   * - R34
+     - The extraction seemed to raise the spread of VOUT at code 32 from 13.0 to 16.4 mV.
+     - minor
+     - None needed. With 100 samples each the two netlists give 15.6 and 13.7 mV, inside the
+       band of equal spreads, and npn13G2 carries 97 % of the variance on both.
+     - make spread (exists) and the family runs (run, recorded).
+   * - R35
+     - make typ was silent for minutes, make layout kept one of two reports, make model could
+       not be slowed, make screen turned FAIL into 2, the model's S2 charge was called a
+       pedestal, and the datasheet's electrical table was typed in and stale.
+     - minor
+     - Each mended. make can only end with 2 on a failure, so make screen prints the screen's
+       own status. doc/electrical.py writes the table from the sign-off reports.
+     - tests/test_electrical.py (exists), and make typ, layout and screen run once (run).

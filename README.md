@@ -1,42 +1,23 @@
 # LITHE
 
-LITHE is the voltage reference IP of a wearable ECG patch chip, in IHP SG13G2. A bandgap core
-runs for 4 ms of every 33 ms, its output is sampled through a guarded sample-and-hold onto a
-40 pF MIM capacitor, and a two-stage Miller buffer drives the held 1.2 V onto VOUT for the
-patch ADC. The IP runs from a 2.7 to 3.6 V cell over 0 to 70 C and averages under 4.5 uA. A
-sequencer on the 1.2 V always-on rail runs the refresh from a 1 kHz clock.
+LITHE is the 1.2 V voltage reference IP of a wearable ECG patch chip, in IHP SG13G2: a
+duty-cycled bandgap core, a guarded sample-and-hold onto 40 pF and a Miller output buffer,
+run by a sequencer on the 1.2 V always-on rail. doc/datasheet.rst is the integrator's
+datasheet, with the block diagram, the electrical table and the integration notes.
 
-Every analog block is a hand-written transistor circuit in spice/, the sequencer's RTL acts on
-it through ngspice's d_cosim as a Verilator library, and the hold core lithe_hold and the bandgap
-core lithe_bandgap are drawn from the kit's device generators (layout/, doc/lithe_hold.png,
-doc/lithe_bandgap.png) and simulated from their extracted netlists. A Python model of noise and droop is checked against the transistors, the
-sequencer has a self-checking bench and goes through the kit's OpenROAD flow, and a production
-droop screen reads the hold on the tester. doc/datasheet.rst is the integrator's datasheet.
-
-## Block diagram
-
-```
- VDDL (1.2 V) domain                       VDD (2.7 to 3.6 V) domain
-
- CLK ──┐                              ┌───────────────┐ VBG   Rs 6 MOhm   VBGF
- EN  ──┤  lithe_seq      13 lines     │ lithe_bandgap ├──────/\/\/\───────┐
- TM  ──┤  rtl/lithe_seq.sv  ──▶ 13 ×  └───────▲───────┘                   │ S1
- TRIM ─┘  complementary       lithe_ls        │ IB_BG          GUARD ──G──┤ MID
-                                       ┌──────┴──────┐                    │ S2
-                                       │ lithe_bias  │        HOLD ───────┴── Ch 40 pF
-                                       └──┬───────┬──┘          │
-                                   IB_GD  │       │ IB_BUF      │
-                                          ▼       ▼             │
-                             lithe_guard (HOLD→GUARD)   lithe_buffer (HOLD→VOUT) ──▶ VOUT
-                                          │
-                             lithe_mux ──▶ ATEST  (GUARD in TM=10, VBG in TM=01)
-```
+This repository holds the design and its checks. Every analog block is a hand-written
+transistor circuit in spice/, and the sequencer's RTL acts on it in ngspice through d_cosim as
+a Verilator library. The hold core lithe_hold and the bandgap core lithe_bandgap are drawn from
+the kit's device generators (layout/), and every bench that holds them simulates their
+extracted netlists, while the guard and output buffers, the bias, the test mux and the level
+shifters are simulated from their schematics. A Python model of noise and droop is checked
+against the transistors, the sequencer has a self-checking bench and goes through the kit's
+OpenROAD flow, and a production droop screen reads the hold on the tester.
 
 S1, S2 and G are T-gates (spice/lithe_hold.sp), and the pMOS wells of S1 and S2 sit on GUARD,
 so during the hold the inner switch S2 has almost no voltage across its channel and its pMOS
-junctions. Its nMOS half is the exception: the HOLD-side n+ of that half sits in the substrate,
-so that junction sees the full 1.2 V, and its leakage is what the production screen measures.
-spice/lithe_analog.sp joins the blocks and the thirteen level shifters.
+junctions. The HOLD-side n+ of its nMOS half sits in the substrate and sees the full 1.2 V,
+and its leakage is what the production screen measures.
 
 ## Pins
 
@@ -92,15 +73,14 @@ and tm10 at the two fast crossings (doc/corners.rst).
 
 ## Results
 
-`signoff run signoff/lithe.toml` on this tree ends SIGNOFF OPEN: every row is met at every
-corner except supply_hold_shift, a row of our own, which misses at fast_hot (27.7 uV against
-10 uV) and stands on signoff/pending after three recorded attempts (doc/design_notes.rst).
-`signoff run signoff/lithe_hold.toml` ends SIGNOFF PASS (zero DRC errors, an LVS match, the
-LEF abstract, and the droop and pedestal rows on the extracted core). Only SIGNOFF PASS is
-signed off. Every block is simulated from its schematic except the hold core, which is
-simulated from its extracted layout. doc/datasheet.rst gives the figures as minimum, typical
-and maximum with the run that made each, and doc/corners.rst the mismatch runs and the
-crossings.
+`signoff run` on this tree ends SIGNOFF PASS on signoff/lithe.toml (every row of the
+specification and of our own at every corner, with both drawn cores extracted and every other
+block schematic), on signoff/lithe_hold.toml and on signoff/lithe_bandgap.toml (zero DRC
+errors, an LVS match, the LEF check and their rows on the extracted netlists), with every
+planted fault caught. Only SIGNOFF PASS is signed off. signoff/pending still lists the guard,
+the buffer and the bias, whose locked limits for their drawn blocks have no configuration yet.
+doc/electrical.rst, the datasheet's electrical table, is written from these runs by
+`make datasheet`, with minimum, typical and maximum and the netlists of each run.
 
 | Row (bench) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -109,7 +89,7 @@ crossings.
 | settle (startup) | met | met | met |
 | droop, droop_stretch, pedestal (droop, extracted core) | met | met | met |
 | droop_mismatch, ten samples (droop, extracted core) | met | | |
-| supply_hold_shift, the project's own (supply) | met | met | missed, pending |
+| supply_hold_shift, the project's own (supply) | met | met | met |
 | tc (tc) | met | met | met |
 | tc_stretch, tc_mismatch, ten samples (tc) | met | | |
 | phase_margin, bandgap_pm, guard_pm (pm, bgloop, guardloop) | met | met | met |
@@ -135,12 +115,12 @@ benches that hold it.
 | whole | benches/whole.py | trim search, then 75 ms of the whole circuit and sequencer from EN: output error, refresh step, supply current | function_typ, function, supply_current, refresh_step |
 | startup | benches/startup.py | the whole circuit from EN at two phases against CLK: settling | settle |
 | tm10 | benches/tm10.py | TM=10 entered mid-hold, from TM=01 and in cycles 0 to 2: HOLD shift | tm10_hold_shift |
-| droop | benches/droop.sp | the hold core with its drivers over a 32 ms hold at 70 C: droop and pedestal | droop, droop_stretch, droop_mismatch, pedestal |
+| droop | benches/droop.sp, held.py | the hold core with its drivers over a 32 ms hold at 70 C: droop and pedestal of HOLD averaged over 1 us, and the spike at S2's opening apart | droop, droop_stretch, droop_mismatch, pedestal |
 | supply | benches/supply.sp | the same circuit with a 0.3 V step of VDD during the hold: HOLD shift | supply_hold_shift |
 | tc | benches/tc.sp | core, hold and buffer in the TM=01 state over 0 to 70 C after a trim at 27 C | tc, tc_mismatch, tc_stretch |
 | pm, bgloop, guardloop | benches/pm.sp, bgloop.sp, guardloop.sp | loop gain of the buffer, the core and the guard | phase_margin, bandgap_pm, guard_pm |
 | bgstart, biasstart | benches/bgstart.sp, biasstart.sp | start-up of the core and of the bias | bandgap_start, bias_start |
-| model | benches/model.py | noise from .noise, droop from runs of lithe_hold alone, against the droop bench at 32 ms and 70 C and at 224 ms and 27 C | noise, model_droop, model_droop_long |
+| model | benches/model.py | noise from .noise, and HOLD at the end of a hold from runs of lithe_hold alone, against the droop bench at 32 ms and 70 C and at 224 ms and 27 C | noise, model_droop, model_droop_long |
 | logic | benches/logic.py | the sequencer's self-checking bench and reset test in Icarus | logic_bench, logic_reset |
 | flow | benches/flow.py | the sequencer through the kit's OpenROAD flow | flow_slack, flow_route |
 | coretc, corenoise, seqtest | benches/*.sp | design runs of the core and of the sequencer through the level shifters | none |
@@ -166,36 +146,43 @@ make test        # the tests: the sequencer's Icarus benches and the Python test
 `bash .ci/run` is what CI runs: it builds the RTL and the two drawn cores, prints
 signoff/pending, runs `signoff run` on every configuration and then `make test`.
 
-`make typ` runs the whole circuit at typical and prints the trim search, each refresh as it
-is judged, the output error, the refresh step and the supply current. `make layout` draws the
-hold and bandgap cores with their LEF abstracts and runs their own sign-off: DRC, LVS, the
-LEF check, and the droop and pedestal rows or the tc row on the extracted netlists. `make
-pictures` plots both into doc. `make model` runs the
-model at every corner and prints its terms beside the whole bench's figures. `make screen
-START=a.csv END=b.csv` runs the production droop screen (doc/screen.rst). `make corners` and
-`make crossings` run the longer sweeps and write doc/corners.rst, `make reach` prints the
-trim's reach in sigmas from 30 mismatch samples a corner, and `make plots` remakes the
-datasheet's plots.
+`make typ` runs the whole circuit at typical and prints the trim search as it runs, each
+refresh, the output error, the refresh step and the supply current, and names the netlists
+that were extracted. `make layout` draws the hold and bandgap cores with their LEF abstracts,
+runs their own sign-off (DRC, LVS, the LEF check, and the droop and pedestal rows or the tc
+row on the extracted netlists) and prints their figures. `make abut` checks each core's
+margin inside its outline and runs the kit's DRC on copies of it abutted on every side, and
+`make pictures` plots both cores into doc. `make model` runs the model at every corner and
+prints its terms beside the whole bench's figures. `make screen START=a.csv END=b.csv` runs the
+production droop screen (doc/screen.rst). `make datasheet` writes doc/electrical.rst from the
+reports of `make signoff` or CI. `make corners` and `make crossings` run the longer sweeps and
+write doc/corners.rst, `make reach` prints the trim's reach in sigmas from 30 mismatch samples
+a corner, `make spread` compares the spread of the extracted bandgap core with its
+schematic's, and `make plots` remakes the datasheet's plots. JOBS sets how many simulations
+the sweeps and the model run at once (3 by default).
 
 ## Layout of the repository
 
 - spice/: one block a file, hand-written SPICE subcircuits with the reason for each size.
+  Every MOS carries junction areas of W x 0.34 um and perimeters of 2 (W + 0.34 um).
 - rtl/: the sequencer (lithe_seq.sv) and its d_cosim wrapper.
 - layout/: the Magic scripts that draw lithe_hold and lithe_bandgap, their run script
   (draw.sh), the EXTBlock step for the rppd strips (extblock.py), the reduction of the bandgap
-  core's extraction for the benches (reduce.py) and the plots of doc/lithe_hold.png and
-  doc/lithe_bandgap.png.
-- benches/: ngspice decks and the command benches (whole, startup, tm10, model, logic,
-  flow); benches/lithe/ holds their shared deck assembly, stimulus and measurement code.
+  core's extraction for the benches (reduce.py), the margin and abutment check (abut.py), the
+  count of the core resistors' gaps and centroids (strips.py) and the plots of
+  doc/lithe_hold.png and doc/lithe_bandgap.png.
+- benches/: ngspice decks, the droop bench's held figures (held.py) and the command benches
+  (whole, startup, tm10, model, logic, flow); benches/lithe/ holds their shared deck assembly, stimulus and measurement code.
 - model/: the model of noise and droop, and the table of make model.
 - screen/: the production droop screen.
 - flow/: the sequencer's run through the kit's OpenROAD flow.
 - signoff/: lithe.toml, lithe_hold.toml and lithe_bandgap.toml (benches and cells), their
   locked limits files, and pending.
 - sweeps/: the configurations of make corners and make crossings, the writer of
-  doc/corners.rst, and the trim-reach table of make reach.
+  doc/corners.rst, and the trim-reach and spread tables of make reach and make spread.
 - tests/: the sequencer's Icarus benches, the Python tests, the screen's test files
-  (tests/cases), the planted faults, and the test-wire runs of the hold core's shield
+  (tests/cases), the planted faults, and the test-wire runs over both drawn cores
   (tests/wires).
-- doc/: datasheet.rst with its plots (doc/plots, each with its script), design_review.rst,
-  design_notes.rst, plan_change.rst, corners.rst, screen.rst and the drawn hold core.
+- doc/: datasheet.rst with its electrical table (electrical.rst, written by electrical.py) and
+  its plots (doc/plots, each with its script), design_review.rst, design_notes.rst,
+  plan_change.rst, corners.rst, screen.rst and the pictures of the drawn cores.
