@@ -99,22 +99,49 @@ set code32 = "$&vout_code32_v"
 set code63 = "$&vout_code63_v"
 set largest = "$&largest_step_mv"
 
-* the sweep at the chosen code
-* It runs from 25 C down and then up, each continuing from an operating point found near the
-* trim temperature. A sweep that started at 0 C found no operating point in three of 30
-* mismatch samples at slow_cold, and the transient fallback left the core off there.
+* the sweep at the chosen code, one operating point a temperature
+* A dc sweep of temperature solves its first point afresh, and in about one mismatch sample in
+* a hundred it landed there in a state that power-up never reaches (VOUT 0.06 V at 25 C, then
+* 1.14 V). An op at each temperature found the running state in those samples. The points go
+* into the const plot, since every op opens a plot of its own.
 alter vcode dc = $chosen
-dc temp 25 0 -5
-wrdata vout_cold.txt v(vout)
-let vcold = v(vout)
-let icold = -i(vdd) * 1e6
-dc temp 25 70 5
-wrdata vout_hot.txt v(vout)
-let vhot = v(vout)
-let ihot = -i(vdd) * 1e6
-let low = min(vecmin(dc2.vcold), vecmin(vhot))
-let high = max(vecmax(dc2.vcold), vecmax(vhot))
-let ilow = min(vecmin(dc2.icold), vecmin(ihot))
+setplot const
+let cold_temp = vector(6)
+let cold_vout = vector(6)
+let hot_temp = vector(10)
+let hot_vout = vector(10)
+let supply_low = 1
+let point = 0
+foreach celsius 25 20 15 10 5 0
+  option temp=$celsius
+  op
+  let const.cold_temp[const.point] = $celsius
+  let const.cold_vout[const.point] = v(vout)
+  let const.supply_low = min(const.supply_low, -i(vdd))
+  let const.point = const.point + 1
+end
+let const.point = 0
+foreach celsius 25 30 35 40 45 50 55 60 65 70
+  option temp=$celsius
+  op
+  let const.hot_temp[const.point] = $celsius
+  let const.hot_vout[const.point] = v(vout)
+  let const.supply_low = min(const.supply_low, -i(vdd))
+  let const.point = const.point + 1
+end
+setplot new
+let temperature = const.cold_temp
+let vout = const.cold_vout
+setscale temperature
+wrdata vout_cold.txt vout
+setplot new
+let temperature = const.hot_temp
+let vout = const.hot_vout
+setscale temperature
+wrdata vout_hot.txt vout
+let low = min(vecmin(const.cold_vout), vecmin(const.hot_vout))
+let high = max(vecmax(const.cold_vout), vecmax(const.hot_vout))
+let ilow = const.supply_low * 1e6
 if low < 1.1 or high > 1.3 or ilow < 3
   echo "error: the core or buffer stopped in the sweep (VOUT $&low to $&high V, supply down to $&ilow uA)"
   quit 1

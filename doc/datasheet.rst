@@ -75,22 +75,23 @@ Trim reach
 
 ``make reach`` runs 30 fixed-seed mismatch samples of the tc bench at each corner and gives
 the spread of VOUT at code 32 and how far the trim reaches, in sigmas of VOUT at the end
-codes, with the 95 % interval of each sigma (sweeps/trim_reach.py, extracted bandgap core,
-the other blocks on the schematic).
+codes, with the 95 % interval of each sigma (sweeps/trim_reach.py, extracted bandgap and hold
+cores, the other blocks on the schematic).
 
 ========== ========= ==================== ================== ==================
 Corner     VOUT at   sigma at code 32     reach up           reach down
            code 32   (95 % interval)      (sigmas)           (sigmas)
 ========== ========= ==================== ================== ==================
-tt         1.1996 V  16.4 (13.0 to 22.0)  3.8 (2.8 to 4.8)   5.0 (3.7 to 6.3)
-slow_cold  1.2060 V  16.4 (13.1 to 22.1)  4.1 (3.1 to 5.2)   4.6 (3.4 to 5.8)
-fast_hot   1.1958 V  16.4 (13.1 to 22.1)  3.6 (2.7 to 4.5)   5.3 (4.0 to 6.7)
+tt         1.1997 V  15.0 (12.0 to 20.2)  4.1 (3.1 to 5.2)   5.6 (4.2 to 7.0)
+slow_cold  1.2061 V  15.0 (12.0 to 20.2)  4.5 (3.3 to 5.6)   5.1 (3.8 to 6.4)
+fast_hot   1.1958 V  15.0 (11.9 to 20.2)  3.9 (2.9 to 4.9)   5.9 (4.4 to 7.4)
 ========== ========= ==================== ================== ==================
 
-Sigma is in mV. On the extracted core the reach upwards is under 4 sigma at tt and fast_hot
-(3.8 and 3.6 sigma), and at the top of sigma's interval it is 2.8 to 3.1 sigma, so about one
-part in 10,000 or more may not trim up to 1.200 V. The schematic core gave 12.8 mV and 5.1,
-5.5 and 4.8 sigma; the cause of the difference is not analysed yet (doc/design_notes.rst).
+Sigma is in mV. The reach upwards is 3.9 sigma at fast_hot, and 2.9 to 3.1 sigma at the top
+of sigma's interval, so about one part in 10,000 or more may not trim up to 1.200 V. With 100
+samples at tt (``make spread``) the extracted core spreads by 14.1 mV (12.4 to 16.4 mV) and
+its strip-level schematic by 12.3 mV (10.8 to 14.3 mV), which two equal spreads would give,
+and almost all of it comes from the npn13G2 units (doc/design_notes.rst).
 
 Refresh sequence and test modes
 -------------------------------

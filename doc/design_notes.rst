@@ -740,8 +740,24 @@ Extraction and spread of VOUT (R34).
    of the 100 MOS-only samples on the schematic, the tc bench's temperature sweep lost the
    core's operating point (VOUT 0.10 V at 25 C, then 1.150 V above 35 C) and the run failed.
    The same seed with every family mismatched ran normally, and we have not analysed that
-   sample further. ``make spread`` repeats the comparison on the present drawing, and ``make
-   reach`` gives the trim's reach (doc/datasheet.rst).
+   sample further. ``make spread`` on the present drawing, after the R33 repair, gives 14.1 mV
+   (12.4 to 16.4 mV) extracted and 12.3 mV (10.8 to 14.3 mV) on the schematic, a ratio of 1.33,
+   so they still do not differ, and ``make reach`` gives 15.0 mV at every corner with the trim
+   reaching 4.1, 4.5 and 3.9 sigma upwards at tt, slow_cold and fast_hot (doc/datasheet.rst).
+
+Temperature sweep of the tc bench in a wrong state.
+   In one of the 90 samples of ``make reach`` (slow_cold, sample 9) the tc bench failed: the
+   first point of its dc sweep of temperature, solved afresh at 25 C, landed in a state with
+   VOUT at 0.06 V, and the sweep carried on from there to 1.14 V and 2.8 uA above 35 C. The same
+   sample's circuit powered up in a transient (VDD and EN ramped in 100 us, 4 ms, code 35)
+   settles at 1.215 V and 7.7 uA, and an op at each temperature finds the running state from 0 to 70 C, so
+   the state was one of the solver's and not one that the part reaches. The bench now takes an
+   op at each temperature. All 90 samples of ``make reach`` then run. At tt the TC reads
+   6.44 ppm/C in place of 6.99, because the dc sweep's last point at 70 C sat 46 uV from its
+   neighbours' trend within the solver's reltol of 1e-4. With reltol at 1e-6 both the dc sweep
+   and the ops give 6.44 ppm/C (a hand-run copy of the tt deck), and an op loop at that
+   tolerance lost the running state in 16 of 30 mismatch samples, so the bench keeps the
+   kit's tolerance.
 
 What a new user meets (R35).
    ``make typ`` printed nothing for minutes, because make piped the bench's log through grep,
