@@ -748,16 +748,16 @@ Extraction and spread of VOUT (R34).
 Temperature sweep of the tc bench in a wrong state.
    In one of the 90 samples of ``make reach`` (slow_cold, sample 9) the tc bench failed: the
    first point of its dc sweep of temperature, solved afresh at 25 C, landed in a state with
-   VOUT at 0.06 V, and the sweep carried on from there to 1.14 V and 2.8 uA above 35 C. The same
-   sample's circuit powered up in a transient (VDD and EN ramped in 100 us, 4 ms, code 35)
-   settles at 1.215 V and 7.7 uA, and an op at each temperature finds the running state from 0 to 70 C, so
-   the state was one of the solver's and not one that the part reaches. The bench now takes an
-   op at each temperature. All 90 samples of ``make reach`` then run. At tt the TC reads
-   6.44 ppm/C in place of 6.99, because the dc sweep's last point at 70 C sat 46 uV from its
-   neighbours' trend within the solver's reltol of 1e-4. With reltol at 1e-6 both the dc sweep
-   and the ops give 6.44 ppm/C (a hand-run copy of the tt deck), and an op loop at that
-   tolerance lost the running state in 16 of 30 mismatch samples, so the bench keeps the
-   kit's tolerance.
+   VOUT at 0.06 V, and the sweep carried on from there to 1.14 V and 2.8 uA above 35 C. The
+   same sample's circuit powered up in a transient (VDD and EN ramped in 100 us, 4 ms, code 35)
+   settles at 1.215 V and 7.7 uA, and an op at each temperature finds the running state from 0
+   to 70 C, so the state was one of the solver's and not one that the part reaches. The bench
+   now takes an op at each temperature. All 90 samples of ``make reach`` then run. At tt the TC
+   reads 6.44 ppm/C in place of 6.99, because the dc sweep's last point at 70 C sat 46 uV from
+   its neighbours' trend within the solver's reltol of 1e-4. With reltol at 1e-6 both the dc
+   sweep and the ops give 6.44 ppm/C (a hand-run copy of the tt deck), and an op loop at that
+   tolerance lost the running state in 16 of 30 mismatch samples, so the bench keeps the kit's
+   tolerance.
 
 What a new user meets (R35).
    ``make typ`` printed nothing for minutes, because make piped the bench's log through grep,
