@@ -26,7 +26,7 @@ XMP3C NBIAS N2_D1 P3_CASC P3_CASC sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p
 * 0.45 V above its source at slow_cold 2.7 V. The core switches its output between its own bias
 * diode and a dummy; the cascode keeps that swing off NBIAS.
 XMBG BG_CASC NBIAS VSS VSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ copies XMN1
-XMBGC BG_DROP VCASC BG_CASC VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ short, low VGS at 100 nA
+XMBGC BG_DROP VCASC_BG BG_CASC VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ short, low VGS at 100 nA
 XMBGD1 BG_D1 BG_D1 IB_BG IB_BG sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as XMD1
 XMBGD2 BG_DROP BG_DROP BG_D1 BG_D1 sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as XMD1
 XMGD GD_CASC NBIAS VSS VSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ copies XMN1
@@ -38,9 +38,14 @@ XMBUFC BUF_DROP VCASC BUF_CASC VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p
 XMBUFD1 BUF_D1 BUF_D1 IB_BUF IB_BUF sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as XMD1
 XMBUFD2 BUF_DROP BUF_DROP BUF_D1 BUF_D1 sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as XMD1
 
-* cascode bias, 25 nA
+* cascode bias, 25 nA each
+* The core's output has a cascode bias of its own. When BG_EN switches the core's output onto
+* its bias diode, still at VDD, IB_BG jumps by 0.8 V, and a shared bias carried that kick
+* through XMN2C into the core and every output.
 XMPC VCASC PBIAS VDD VDD sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ quarter of XMP3
 XMNC VCASC VCASC VSS VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, VGS a drain saturation above XMBGC's
+XMPCBG VCASC_BG PBIAS VDD VDD sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copies XMPC
+XMNCBG VCASC_BG VCASC_BG VSS VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copies XMNC
 
 * power-down
 XMOFFP PBIAS EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum, a switch to the rail
