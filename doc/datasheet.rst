@@ -197,13 +197,14 @@ Each plot is made by its script in doc/plots from the run that its caption names
 
 .. figure:: plots/vout_temperature.png
 
-   VOUT against temperature after one trim at 27 C at the three corners (tc bench, schematic
-   blocks with the extracted hold core).
+   VOUT against temperature after one trim at 27 C at the three corners (tc bench, extracted
+   bandgap and hold cores, other blocks schematic).
 
 .. figure:: plots/refresh.png
 
-   The first refresh after START at tt (whole bench): BG_EN, S1, S2 and G, and HOLD and VOUT
-   against their value at cycle 0.
+   The first refresh after START at tt (whole bench, extracted bandgap and hold cores): BG_EN,
+   S1, S2 and G, and HOLD and VOUT against their value at cycle 0. The spikes on HOLD last
+   nanoseconds and are drawn at the output points' spacing.
 
 .. figure:: plots/buffer_loop.png
 
