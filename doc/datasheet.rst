@@ -203,8 +203,8 @@ Each plot is made by its script in doc/plots from the run that its caption names
 .. figure:: plots/refresh.png
 
    The first refresh after START at tt (whole bench, extracted bandgap and hold cores): BG_EN,
-   S1, S2 and G, and HOLD and VOUT against their value at cycle 0. The spikes on HOLD last
-   nanoseconds and are drawn at the output points' spacing.
+   S1, S2 and G, and HOLD and VOUT against their value at cycle 0. The spikes on HOLD come at the
+   switch edges.
 
 .. figure:: plots/buffer_loop.png
 
