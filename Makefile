@@ -125,7 +125,7 @@ gds: build/layout/lithe_hold.gds build/layout/lithe_bandgap.spice
 
 build/layout/lithe_hold.gds build/layout/lithe_hold.lef build/layout/lithe_bandgap.gds \
 build/layout/lithe_bandgap.lef build/layout/lithe_bandgap.spice &: layout/lithe_hold.tcl \
-		layout/lithe_bandgap.tcl layout/draw.sh layout/extblock.py layout/reduce.py \
+		layout/lithe_bandgap.tcl layout/cover.tcl layout/draw.sh layout/extblock.py layout/reduce.py \
 		spice/lithe_bandgap.sp
 	sh layout/draw.sh
 
