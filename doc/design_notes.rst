@@ -669,20 +669,35 @@ Droop judged on a spike that VOUT never sees (R28).
 HOLD followed the supply through the bias (R29).
    A 0.3 V step of VDD moved IB_BUF and IB_GD by 1.2 % at fast_hot, and HOLD by 27.7 uV through
    the buffer's input pair. XMN2's drain sat about 0.7 V below VDD, and sg13_hv_nmos draws a
-   drain-to-bulk current that rises steeply with its drain voltage at ff and 70 C, which the
-   core's loop amplifies. A cascode only moves that current to its own drain. In lithe_bias
-   every nMOS drain now sits two diode-connected pMOS below its load (XMN2 through a 64u/1u
-   cascode and two 16u/1u pMOS below PBIAS, each output through its cascode and two pMOS below
-   the output), so no nMOS drain rises above about 2.1 V at 3.6 V, and a pMOS cascode XMP3C
-   keeps XMP3's drain at PBIAS as XMP4's is. The supply_hold_shift row now reads 2.2, 1.9 and
-   2.2 uV at tt, slow_cold and fast_hot against 10 uV. At fast_hot it held with the step halved
-   and with trap (2.228 and 2.242 uV against 2.230 uV, hand-run copies of the deck). The bias
-   starts within 2.7 us at every crossing of make crossings' corners (``signoff sim
-   sweeps/crossings.toml biasstart``), and every other row of signoff/lithe.toml is met with
-   the new bias. The supply edges still kick VOUT by up to 0.9 mV and HOLD by about 60 uV
+   drain-to-bulk current that rises steeply with its drain voltage at ff and 70 C (on one 8u/1u
+   device at 100 nA, 1 pA at 1.6 V, 20 pA at 2.0 V and 0.74 nA at 2.8 V), which the core's loop
+   amplifies. A cascode only moves that current to its own drain. In lithe_bias every nMOS
+   drain now sits two diode-connected pMOS below its load (XMN2 through a 64u/1u cascode and
+   two 16u/1u pMOS below PBIAS, each output through its cascode and two pMOS below the output),
+   so no nMOS drain rises above about 2.1 V at 3.6 V, and a pMOS cascode XMP3C keeps XMP3's
+   drain at PBIAS as XMP4's is. In lithe_bias alone (DC, ff, 70 C, 3.3 to 3.6 V, a scratch
+   deck) IB_BUF now moves 0.031 % where it moved 1.23 %, and XMN2's drain exceeds its source by
+   6e-5 nA where it did by 0.73 nA. No nMOS drain of the core, the buffer or the guard sits
+   above 1.2 V, and none of them carries more than 0.1 pA of that current at 3.6 V (VBG moves
+   30 uV, the buffer's offset 0.03 uV and the guard's 0.09 uV from 3.3 to 3.6 V), so they are
+   unchanged. The first version shared one cascode bias among all outputs, and when BG_EN
+   switches the core's output onto its bias diode IB_BG jumps by 0.8 V, which reached NBIAS
+   through XMN2C and raised the refresh step at slow_cold from 0.006 to 0.018 mV. The core's
+   output cascode now has a 25 nA bias of its own (XMPCBG and XMNCBG). The bias draws 0.246 uA
+   of its own at tt, against the 0.25 uA budget. The supply_hold_shift row now reads SUPPLY_TT,
+   SUPPLY_SC and SUPPLY_FH uV at tt, slow_cold and fast_hot against 10 uV. At fast_hot it held
+   with the step halved and with trap (2.219 and 2.241 uV against 2.228 uV, hand-run copies of
+   the deck). The bias starts within 2.7 us at every crossing of make crossings' corners
+   (``signoff sim sweeps/crossings.toml biasstart``) and for VDD ramps of 10 us to 10 ms with
+   EN high at five corners (a scratch deck), and every other row of signoff/lithe.toml is met
+   with the new bias. The supply edges still kick VOUT by up to 0.9 mV and HOLD by about 60 uV
    through the buffer's pair, and VOUT is back within 10 uV in under 100 us, not about a
    millisecond as these notes said before (a scratch copy of the supply bench that wrote VOUT
-   out, at the three corners).
+   out, at the three corners, before the core's cascode got its own bias). On the tree between
+   the two versions the droop bench's run with the step halved stopped with "timestep too
+   small" at the EN edge in one mismatch sample at tt (sample 6), while steps of 5, 9, 11 and
+   20 us gave the same droop within 0.001 uV. With both drawn cores repaired every sample runs,
+   and the bench is unchanged.
 
 Bandgap open to TopMetal wiring (R30).
    The bandgap's abstract obstructed TopMetal1 only over the Miller capacitor and never

@@ -48,27 +48,38 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
 
 
-def static_lines(state, code, vddl):
-    lines = dict(state)
-    lines.update({f"trim{bit}": value for bit, value in enumerate(bits(code))})
+def static_lines(state, vddl):
+    """The control lines of state, and the trim bits decoded from the voltage of code_level, each
+    with its complement, through 1 kOhm."""
     text = ""
-    for line, value in lines.items():
+    for line, value in state.items():
         text += driven(line, vddl * value) + driven(complement(line), vddl * (1 - value))
+    text += "Bcode whole_code vss V = floor(V(code_level, vss) + 0.5)\n"
+    for bit in range(TRIM_BITS):
+        level = f"floor(V(whole_code, vss) / {1 << bit}) - 2 * floor(V(whole_code, vss) / {2 << bit})"
+        text += (f"Btrim{bit} trim{bit}_s vss V = {vddl} * ({level})\n"
+                 f"Rtrim{bit} trim{bit}_s trim{bit} 1k\n"
+                 f"Btrimb{bit} trimb{bit}_s vss V = {vddl} * (1 - ({level}))\n"
+                 f"Rtrimb{bit} trimb{bit}_s trimb{bit} 1k\n")
     return text
 
 
 def trim_table(corner):
-    """VOUT of every trim code at 27 C in the TM=01 state, by code."""
-    body = (SHUNT + SUPPLIES + LOADS + DUT + "\n"
-            + static_lines(TRIM_STATE, CODES // 2, corner.vddl))
+    """VOUT of every trim code at 27 C in the TM=01 state, by code.
+
+    One dc sweep of the code carries each solution on to the next code. An operating point for
+    each code gave the same table to six digits and took ten to twenty times as long."""
+    body = (SHUNT + SUPPLIES + LOADS + DUT + "\n" + static_lines(TRIM_STATE, corner.vddl)
+            + "Vcode code_level vss 0\n")
     body += ".control\nset num_threads=1\n"
-    for code in range(CODES):
-        for bit, value in enumerate(bits(code)):
-            body += f"alter @vtrim{bit}[dc] = {corner.vddl * value}\n"
-            body += f"alter @vtrimb{bit}[dc] = {corner.vddl * (1 - value)}\n"
-        body += (f"op\nlet vo = v(vout) + {GROUND}\nlet vb = v(xdut.vbg) + {GROUND}\n"
-                 "let idd = -i(vdd)\n"
-                 f'echo "trim {code} $&vo $&vb $&idd"\n')
+    body += f"dc vcode 0 {CODES - 1} 1\n"
+    body += (f"let vo = v(vout) + {GROUND}\nlet vb = v(xdut.vbg) + {GROUND}\n"
+             "let idd = -i(vdd)\nlet point = 0\n"
+             f"while point < {CODES}\n"
+             "  let this_vout = vo[point]\n  let this_vbg = vb[point]\n"
+             "  let this_idd = idd[point]\n"
+             '  echo "trim $&point $&this_vout $&this_vbg $&this_idd"\n'
+             "  let point = point + 1\nend\n")
     print(f"trim search at 27 C over {CODES} codes: code, VOUT, VBG, supply current")
     body += "quit\n.endc\n"
     log = corner.run("trim", corner.deck("trim search at 27 C", body, temp=27), show=r"trim \d+ ")
