@@ -776,18 +776,23 @@ Temperature sweep of the tc bench in a wrong state.
 
 What a new user meets (R35).
    ``make typ`` printed nothing for minutes, because make piped the bench's log through grep,
-   which buffers its output into a pipe or a file, and because the trim search's ngspice run
-   reported only when it ended. ngspice now runs line-buffered and the trim search prints each
-   code as it is simulated, grep runs line-buffered, and make typ ends by naming the netlists
-   that were extracted, since signoff labels every row of a configuration of kind models "on
-   the schematic". ngspice prints no progress in a batch transient, so the refreshes of the
-   whole bench appear when its 75 ms run ends. ``make layout`` now keeps both cores' reports
-   and prints their figures, the long sweeps take JOBS, and the model table names S2's charge
-   over Ch apart from the pedestal. make ends a failed recipe with its own status 2 whatever
-   the screen returned, so ``make screen`` prints the screen's status on its last line, and the
-   screen's own command ``python3 -m screen`` returns it (doc/screen.rst). The datasheet's
-   electrical table is written by doc/electrical.py from the sign-off reports (``make
-   datasheet``).
+   which buffers its output into a pipe or a file, and because the trim search took 64
+   operating points, about 3.4 minutes, before it printed anything. grep now runs
+   line-buffered, ngspice's output is passed on line by line, and make typ ends by naming the
+   netlists that were extracted, since signoff labels every row of a configuration of kind
+   models "on the schematic". The trim search is now one dc sweep of the code, decoded into the
+   six trim lines, which carries each solution on to the next code: at the three corners it
+   gives the same 64 values to the six digits printed and the same codes in 9 to 21 s against
+   about 200 s (a scratch command bench around benches/lithe/stimulus.py, against the whole
+   bench's trim logs). That cut about 45 CPU-minutes from CI, where the whole, startup, tm10
+   and model benches each run it at every corner. ngspice prints no progress in a batch
+   transient, so the refreshes of the whole bench appear when its 75 ms run ends. ``make
+   layout`` now keeps both cores' reports and prints their figures, the long sweeps take JOBS,
+   and the model table names S2's charge over Ch apart from the pedestal. make ends a failed
+   recipe with its own status 2 whatever the screen returned, so ``make screen`` prints the
+   screen's status on its last line, and the screen's own command ``python3 -m screen`` returns
+   it (doc/screen.rst). The datasheet's electrical table is written by doc/electrical.py from
+   the sign-off reports (``make datasheet``).
 
 Sequencer
 ---------

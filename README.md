@@ -146,7 +146,7 @@ make test        # the tests: the sequencer's Icarus benches and the Python test
 `bash .ci/run` is what CI runs: it builds the RTL and the two drawn cores, prints
 signoff/pending, runs `signoff run` on every configuration and then `make test`.
 
-`make typ` runs the whole circuit at typical and prints the trim search as it runs, each
+`make typ` runs the whole circuit at typical and prints the trim search, each
 refresh, the output error, the refresh step and the supply current, and names the netlists
 that were extracted. `make layout` draws the hold and bandgap cores with their LEF abstracts,
 runs their own sign-off (DRC, LVS, the LEF check, and the droop and pedestal rows or the tc
