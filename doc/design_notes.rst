@@ -652,15 +652,15 @@ Droop judged on a spike that VOUT never sees (R28).
    model figure from 5 to 45 uV passed. The droop bench now writes HOLD out, and
    benches/held.py takes the droop and the pedestal as the worst deviation of HOLD averaged
    over 1 us (over the hold and over its first 2 ms) and prints the spike apart. At the three
-   corners the droop and the pedestal are 3.2, 5.3 and 8.5 uV, and HOLD ends the hold 0.3, 2.7
+   corners the droop and the pedestal are 3.2, 5.3 and 8.6 uV, and HOLD ends the hold 0.3, 2.7
    and -7.0 uV from its level before S2 opened. Over the ten mismatch samples at tt the droop
-   lies between 2.5 and 3.9 uV. The averaged figure moved by at most 0.11 uV with the step
+   lies between 2.5 and 3.9 uV. The averaged figure moved by at most 0.07 uV with the step
    halved and with trap (the bench's own runs). A 1 us average still holds a short tail after
    the spike: at tt HOLD sits at +2.5 uV for about 0.5 us and at +0.95 uV after 5 us, which the
    average reads as 2.2 uV. The model now predicts the signed level at the end of the hold,
    (Q_S2 + I_leak T) / Ch, and the agreement rows compare it with the bench's signed figure:
-   0.21, 2.72 and -7.36 uV against 0.29, 2.67 and -6.98 uV over 32 ms at 70 C, and -0.18, 2.39
-   and -7.67 uV against 0.39, 3.57 and -7.32 uV over 224 ms at 27 C (agreement 0.29, 0.59 and
+   0.21, 2.72 and -7.36 uV against 0.29, 2.67 and -7.03 uV over 32 ms at 70 C, and -0.18, 2.39
+   and -7.67 uV against -0.10, 3.57 and -7.32 uV over 224 ms at 27 C (agreement 0.04, 0.59 and
    0.16 against the 2 uV floor). With the sign of the model's term flipped, the 224 ms row at
    fast_hot would read 6.8, and tests/test_droop_model.py shows such a flip failing that row,
    and the 32 ms row where the shift is large enough. The 32 ms row cannot catch a sign flip of
@@ -682,16 +682,16 @@ HOLD followed the supply through the bias (R29).
    30 uV, the buffer's offset 0.03 uV and the guard's 0.09 uV from 3.3 to 3.6 V), so they are
    unchanged. The first version shared one cascode bias among all outputs, and when BG_EN
    switches the core's output onto its bias diode IB_BG jumps by 0.8 V, which reached NBIAS
-   through XMN2C and raised the refresh step at slow_cold from 0.006 to 0.018 mV. The core's
-   output cascode now has a 25 nA bias of its own (XMPCBG and XMNCBG). The bias draws 0.246 uA
-   of its own at tt, against the 0.25 uA budget. The supply_hold_shift row now reads SUPPLY_TT,
-   SUPPLY_SC and SUPPLY_FH uV at tt, slow_cold and fast_hot against 10 uV. At fast_hot it held
-   with the step halved and with trap (2.219 and 2.241 uV against 2.228 uV, hand-run copies of
-   the deck). The bias starts within 2.7 us at every crossing of make crossings' corners
-   (``signoff sim sweeps/crossings.toml biasstart``) and for VDD ramps of 10 us to 10 ms with
-   EN high at five corners (a scratch deck), and every other row of signoff/lithe.toml is met
-   with the new bias. The supply edges still kick VOUT by up to 0.9 mV and HOLD by about 60 uV
-   through the buffer's pair, and VOUT is back within 10 uV in under 100 us, not about a
+   through XMN2C and raised the refresh step at slow_cold from 0.006 to 0.018 mV (0.0055 mV
+   now). The core's output cascode now has a 25 nA bias of its own (XMPCBG and XMNCBG). The
+   bias draws 0.246 uA of its own at tt, against the 0.25 uA budget. The supply_hold_shift row
+   now reads 2.04, 1.90 and 2.22 uV at tt, slow_cold and fast_hot against 10 uV. At fast_hot it
+   held with the step halved and with trap (2.219 and 2.241 uV against 2.228 uV, hand-run
+   copies of the deck). The bias starts within 2.7 us at every crossing of make crossings'
+   corners (``signoff sim sweeps/crossings.toml biasstart``) and for VDD ramps of 10 us to 10
+   ms with EN high at five corners (a scratch deck), and every other row of signoff/lithe.toml
+   is met with the new bias. The supply edges still kick VOUT by up to 0.9 mV and HOLD by about
+   60 uV through the buffer's pair, and VOUT is back within 10 uV in under 100 us, not about a
    millisecond as these notes said before (a scratch copy of the supply bench that wrote VOUT
    out, at the three corners, before the core's cascode got its own bias). On the tree between
    the two versions the droop bench's run with the step halved stopped with "timestep too

@@ -298,7 +298,7 @@ or run that covers it and says whether it exists yet.
        current followed the supply and moved every bias current by 1.2 %.
      - serious
      - Every nMOS drain of lithe_bias sits two diode-connected pMOS below its load, behind a
-       cascode. The row reads 2.2, 1.9 and 2.2 uV.
+       cascode. The row reads 2.0, 1.9 and 2.2 uV.
      - The supply_hold_shift row at every corner, and every row of signoff/lithe.toml with the
        new bias, biasstart at the crossings (run, recorded).
    * - R30

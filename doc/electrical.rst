@@ -19,44 +19,44 @@ cells.spice. Model figures are estimates from block runs at the corner.
      - Limit
      - Run and netlists
    * - Output voltage error from 1.200 V after the trim at 27 C, two refreshes
-     - 0.57
-     - 0.98
-     - 0.98
+     - 0.56
+     - 0.97
+     - 0.97
      - mV
      - 3 at tt, 12
      - whole, lithe_bandgap and lithe_hold extracted, other blocks schematic
    * - Average supply current from VDD, whole circuit
-     - 2.35
-     - 2.86
-     - 3.64
+     - 2.38
+     - 2.88
+     - 3.67
      - uA
      - 4.5 at tt
      - whole, lithe_bandgap and lithe_hold extracted, other blocks schematic
    * - Output step at a refresh, peak
-     - 0.016
-     - 0.016
+     - 0.005
+     - 0.010
      - 0.022
      - mV
      - 2
      - whole, lithe_bandgap and lithe_hold extracted, other blocks schematic
    * - Box TC over 0 to 70 C after one trim at 27 C
-     - 4.4
-     - 7.0
-     - 7.0
+     - 3.8
+     - 6.4
+     - 6.4
      - ppm/C
      - 100 (40 at tt, stretch)
      - tc, lithe_bandgap and lithe_hold extracted, other blocks schematic
    * - The same, 10 mismatch samples at tt
-     - 4.2
+     - 3.6
      -
-     - 12.3
+     - 16.4
      - ppm/C
      - 100
      - tc, lithe_bandgap and lithe_hold extracted, other blocks schematic
    * - Droop of HOLD over a 32 ms hold with the pedestal, averaged over 1 us, 70 C
      - 3.2
      - 3.2
-     - 8.5
+     - 8.6
      - uV
      - 500 (150 stretch)
      - droop, lithe_hold extracted, other blocks schematic
@@ -70,7 +70,7 @@ cells.spice. Model figures are estimates from block runs at the corner.
    * - Pedestal, over the 2 ms after S2 opens, averaged over 1 us, 70 C
      - 3.2
      - 3.2
-     - 8.5
+     - 8.6
      - uV
      - 50 (the project's own)
      - droop, lithe_hold extracted, other blocks schematic
@@ -97,7 +97,7 @@ cells.spice. Model figures are estimates from block runs at the corner.
      - model, extracted hold core
    * - The same over a 224 ms hold at 27 C, model and extracted
      - -7.7 and -7.3
-     - -0.2 and 0.4
+     - -0.2 and -0.1
      - 2.4 and 3.6
      - uV
      - agreement within 30 % or 2 uV (the project's own)
@@ -111,14 +111,14 @@ cells.spice. Model figures are estimates from block runs at the corner.
      - model, extracted hold core
    * - HOLD shift for a 0.3 V step of VDD during a hold, from 1 ms after each edge
      - 1.9
-     - 2.2
+     - 2.0
      - 2.2
      - uV
      - 10 (the project's own)
      - supply, lithe_hold extracted, other blocks schematic
    * - VOUT kick at the edges of that step
      - 625
-     - 768
+     - 766
      - 884
      - uV
      -
@@ -160,15 +160,15 @@ cells.spice. Model figures are estimates from block runs at the corner.
      - guardloop, lithe_hold extracted, other blocks schematic
    * - Bandgap start from BG_EN to within 0.5 mV
      - 0.052
-     - 0.065
+     - 0.066
      - 0.081
      - ms
      - 1
      - bgstart, lithe_bandgap extracted, other blocks schematic
    * - Bias start from EN to within 2 %
-     - 0.0015
-     - 0.0015
-     - 0.0019
+     - 0.0017
+     - 0.0017
+     - 0.0027
      - ms
      - 1
      - biasstart, schematic
@@ -208,9 +208,9 @@ cells.spice. Model figures are estimates from block runs at the corner.
      -
      - model, extracted hold core
    * - Core TC on its own, extracted core, the bandgap's own sign-off
-     - 4.4
-     - 7.0
-     - 7.0
+     - 3.8
+     - 6.4
+     - 6.4
      - ppm/C
      - 100
      - tc, lithe_bandgap extracted, other blocks schematic
