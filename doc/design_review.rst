@@ -10,7 +10,10 @@ held level) was reviewed before it was built by a reviewer who had only the spec
 the changed plan, with hand calculation and a few scratch runs, and that added X3 to X7. R17
 to R27 come from a review of the signed-off IP (netlists, the extracted core, the model, the
 screen and the waveforms), and R28 to R35 from a review of the IP with the bandgap core drawn
-(netlists, GDS, abstracts and waveforms). Each finding below held and was fixed in the plan or the design,
+(netlists, GDS, abstracts and waveforms). T1 to T9 come from a review of the plan change for an
+internal timer and a long hold (doc/plan_timer.rst) before it was built, by a reviewer who had
+only the specification and the changed plan, with hand calculation, an Icarus model of the clock
+switch and a hand-run deck of an hv inverter on VDDL. Each finding below held and was fixed in the plan or the design,
 or stays open on signoff/pending where its row says so. The last column names the test
 or run that covers it and says whether it exists yet.
 
@@ -346,3 +349,69 @@ or run that covers it and says whether it exists yet.
      - Each mended. make can only end with 2 on a failure, so make screen prints the screen's
        own status. doc/electrical.py writes the table from the sign-off reports.
      - tests/test_electrical.py (exists), and make typ, layout and screen run once (run).
+   * - T1
+     - The clock switch as first planned (two flops a source, requested while the other's enable is
+       low) enabled both clocks at once when CKSEL rose, fell before the oscillator's enable was
+       set, and rose again: the oscillator stopped with a request in its first flop, and the Icarus
+       model gave an 8 us low pulse on SEQCLK (CKSEL high for 2.7 ms, OSC at 0.8 kHz).
+     - serious
+     - A source is requested only while both flops of the other are empty, and OSCEN holds the
+       oscillator on until both of its flops are empty. The same model was clean in 224 phase cases.
+     - The logic bench's switch sweep, asserting one enable at a time and no SEQCLK phase under half
+       a period (not built yet).
+   * - T2
+     - An hv inverter on VDDL fed from a starved latch gives OSC edges of 111 to 264 ns (hand deck
+       at tt, ss 0 C 1.08 V and ff 70 C), against the 2.5 ns transition of the kit's standard cells,
+       which leaves time for a runt pulse through the switch's gates.
+     - serious
+     - A regenerative stage on VDDL drives OSC.
+     - The osc bench's edge figure at every corner with a row of 2.5 ns (not built yet).
+   * - T3
+     - The production screen on the internal timer: TM=10 holds for 256 OSC cycles, 208 to 213 ms at
+       fast_hot, so the second reading 232 ms after S2 opens comes after the next refresh and a
+       leaky part passes.
+     - serious
+     - The screen runs on CLK at 1 kHz with CKSEL low, stated in doc/screen.rst and the datasheet.
+     - Documentation (not written yet).
+   * - T4
+     - On the internal timer a 263-cycle hold lasts up to 351 ms (0.75 kHz, the frequency row's
+       floor), and with Ch at bcs (36.6 pF) 100 fA gives about 1 mV. The 264 ms row understates the
+       longest hold.
+     - serious
+     - droop_long runs 352 ms and is judged over 264 ms and over 352 ms, and the datasheet gives the
+       leakage limit for each clock (68 fA on CLK, 47 fA on the timer at its floor).
+     - droop_long at every corner (not built yet).
+   * - T5
+     - CLK stopping within two cycles after CKSEL rises leaves clk_on set, OSC is never enabled, and
+       the sequencer freezes, in a hold (HOLD droops without refresh) or with the core on.
+     - serious
+     - CLK must run three cycles after CKSEL rises, and a counter in the new source's domain clears
+       the old source's flops after four of its periods without release, in both directions.
+     - The logic bench's cases with CLK stopped after 0, 1 and 2 falling edges, high and low (not
+       built yet).
+   * - T6
+     - Leaving TM=10 at cycle 100 with RI=11 would keep SEL1 closed and GUARD on ATEST until cycle
+       263, since today's immediate refresh comes from the 33-cycle count.
+     - minor
+     - Leaving TM=10 with GUARD on ATEST starts a refresh at once in every interval.
+     - The logic bench's case for each RI value (not built yet).
+   * - T7
+     - The frequency row had no mismatch term: a 10 um2 unit of the 1:12 copy errs by 4.2 % sigma
+       and a 10 um2 comparator pair by 3.5 %, so 3 sigma parts leave the 25 % window.
+     - minor
+     - The copy's unit and the comparator inputs are sized for at most 5 % at 3 sigma each, and the
+       frequency row gets ten fixed-seed samples.
+     - The osc frequency row with samples (not built yet).
+   * - T8
+     - A 5 us comparator delay cannot be reached by current-starved stages at about 1 nA: t_d is 20
+       to 50 us, which lowers the frequency at tt by about 5 %.
+     - minor
+     - CA and CB are sized from the simulated delay.
+     - The osc frequency row at every corner (not built yet).
+   * - T9
+     - The CPU-time budget rested on old figures, and whole_osc and droop_long at three corners
+       could push CI over 30 minutes.
+     - minor
+     - The failed operating-point search of every whole-circuit run is skipped (same figures at tt),
+       and CI is timed again once everything is built.
+     - Wall time of the clean-clone CI (to run).
