@@ -94,12 +94,12 @@ plots: deps rtl gds
 	$(PYTHON) doc/plots/buffer_loop.py build/plots/tt
 	$(PYTHON) doc/plots/noise_spectrum.py build/plots/tt
 
-# the production droop screen: make screen START=a.csv END=b.csv
+# the production droop screen: make screen START=a.csv END=b.csv [HOLD=264]
 # make ends every failed recipe with its own status 2, so the screen's status (0 pass, 1 a part
 # failed, 2 no verdict) is printed as its last line; python3 -m screen returns it as it is.
 screen:
 	@test -n "$(START)" -a -n "$(END)" || { echo "usage: make screen START=a.csv END=b.csv"; exit 2; }
-	@$(PYTHON) -m screen $(START) $(END); status=$$?; \
+	@$(PYTHON) -m screen $(if $(HOLD),--hold $(HOLD)) $(START) $(END); status=$$?; \
 	case $$status in 0) verdict="every part passed" ;; 1) verdict="a part FAILED" ;; \
 	*) verdict="no verdict" ;; esac; echo "screen status $$status: $$verdict"; exit $$status
 

@@ -14,6 +14,12 @@ from model import droop, noise  # noqa: E402
 
 PERIOD = 33e-3
 HOT = 70.0
+# refresh intervals in cycles of the 1 kHz CLK, S2 open for all but one of them
+INTERVALS = (33, 66, 132, 264)
+CYCLE = 1e-3
+LONG_HOLD = 264e-3
+# the droop budget's leakage allowance for silicon
+LEAKAGE_ALLOWANCE = 100e-15
 # The long case is judged against a floor of 2 uV, the least figure that the droop bench
 # resolves after a 224 ms transient, where the specification's 20 uV floor would pass anything.
 LONG_FLOOR = 2e-6
@@ -158,29 +164,20 @@ def predicted_end(terms, hold_time):
                             hold_time=hold_time)
 
 
-def droop_deck(hold_time):
-    """The droop bench of the sign-off rows for one hold time, without its convergence runs."""
-    text = (ROOT / "benches/droop.sp").read_text().replace("$ROOT", str(ROOT))
-    body, found = re.subn(r"(?m)^let holdtime = 32m$", f"let holdtime = {hold_time * 1e3:g}m",
-                          text.split("\n", 1)[1])
-    if found != 1:
-        raise measure.MeasureError("benches/droop.sp sets no single 32 ms hold time")
-    return body.split("* the same hold at half the step")[0] + ".endc\n"
-
-
 def extracted_end(corner, hold_time, temp):
     """The droop bench's signed move of HOLD at the end of the hold, on the extracted core."""
     name = f"droop_{hold_time * 1e3:g}ms_{temp:g}c"
     log = corner.run(name, corner.deck(f"droop bench, {hold_time * 1e3:g} ms at {temp:g} C",
-                                       droop_deck(hold_time), temp=temp))
+                                       held.deck(hold_time, convergence=False), temp=temp))
     opens, held_time = held.hold_window(log)
-    return held.held_figures(corner.folder / "hold_gear.txt", opens, held_time)["end"]
+    wave = measure.read_wrdata(corner.folder / held.RUNS["gear"], ["hold"])
+    return held.held_figures(wave["time"], wave["hold"], opens, held_time)["end"]
 
 
-def noise_parts(spectra, capacitance, celsius):
+def noise_parts(spectra, capacitance, celsius, period=PERIOD):
     """The noise estimate's parts at a corner temperature in C."""
     hold, resistor, buffer = spectra
-    return noise.output_estimate(hold, resistor, buffer, capacitance, celsius + 273.15, PERIOD)
+    return noise.output_estimate(hold, resistor, buffer, capacitance, celsius + 273.15, period)
 
 
 def check_rppd(frequency, spectrum):
@@ -221,12 +218,15 @@ def main():
     capacitance = hot["capacitance_f"]
     resistor = noise.resistor_spectrum(frequency, check["rs_ohm"], capacitance,
                                        corner.temp + 273.15)
-    parts = noise_parts(((frequency, hold), resistor, buffer), capacitance, corner.temp)
+    spectra = ((frequency, hold), resistor, buffer)
+    parts = noise_parts(spectra, capacitance, corner.temp)
 
     modelled = predicted_end(hot, droop.HOLD_TIME)
     extracted = extracted_end(corner, droop.HOLD_TIME, HOT)
     modelled_long = predicted_end(screen, SCREEN_HOLD)
     extracted_long = extracted_end(corner, SCREEN_HOLD, SCREEN_TEMP)
+    modelled_264 = predicted_end(hot, LONG_HOLD)
+    extracted_264 = extracted_end(corner, LONG_HOLD, HOT)
 
     print(f"ch_pf = {capacitance * 1e12:.4f}")
     print(f"rs_mohm = {parts['resistance'] * 1e-6:.4f}")
@@ -253,6 +253,24 @@ def main():
     print(f"extracted_held_end_long_uv = {extracted_long * 1e6:.3f}")
     print(f"droop_agreement_long = "
           f"{droop.agreement(modelled_long, extracted_long, floor=LONG_FLOOR):.4f}")
+
+    # the long-hold mode: 264 ms at 70 C
+    print(f"model_held_end_264_uv = {modelled_264 * 1e6:.3f}")
+    print(f"extracted_held_end_264_uv = {extracted_264 * 1e6:.3f}")
+    print(f"droop_agreement_264 = {droop.agreement(modelled_264, extracted_264):.4f}")
+
+    # Each interval's noise estimate, and the tone of the droop's sawtooth, whose leakage part
+    # each refresh resets (the pedestal is the same every hold and makes no tone): from the
+    # model's leakage at 70 C and from the budget's silicon allowance.
+    for cycles in INTERVALS:
+        period = cycles * CYCLE
+        hold_time = period - CYCLE
+        estimate = noise_parts(spectra, capacitance, corner.temp, period)["total"]
+        tone = noise.sawtooth_tone(abs(hot["leakage_a"]) * hold_time / capacitance, period)
+        allowance = noise.sawtooth_tone(LEAKAGE_ALLOWANCE * hold_time / capacitance, period)
+        print(f"noise_{cycles}_uvrms = {estimate * 1e6:.3f}")
+        print(f"tone_{cycles}_uv = {tone * 1e6:.4f}")
+        print(f"tone_allowance_{cycles}_uv = {allowance * 1e6:.3f}")
 
     # error terms of VOUT
     print(f"trim_code = {code}")

@@ -20,6 +20,15 @@ Rule
 4. The pedestal allowance of 50 uV (the pedestal budget of the hold core) is added.
 5. The part passes when the sum is at most 500 uV, the specification's droop limit.
 
+The screen runs with CKSEL low and CLK at 1 kHz. On the internal timer the TM=10 hold lasts
+256 cycles of the oscillator, 205 to 341 ms over its frequency range, so the second reading can
+fall after the next refresh, and the tester cannot see when S2 opens.
+
+A part meant for a longer refresh interval is judged over its own hold: ``--hold 264`` scales
+the leakage droop of step 3 to 264 ms in place of 32 ms (the 264-cycle interval on CLK), and
+``--hold 352`` to the longest hold of that interval on the internal timer, at the oscillator's
+floor of 0.75 kHz. The pedestal allowance and the limit stay as they are.
+
 Where the tester cannot heat the part, the readings are taken at 27 C and the leakage droop
 of step 3 is multiplied by 19.7 before step 4. That factor assumes that junction leakage
 doubles every 10 C from 27 to 70 C.
@@ -33,7 +42,8 @@ Running it
 ----------
 
 ``make screen START=a.csv END=b.csv`` (or ``python3 -m screen a.csv b.csv``) prints one line a
-part with its droop scaled to 32 ms at 70 C and pass or FAIL, then a count. It exits with 0
+part with its droop scaled to 32 ms at 70 C and pass or FAIL, then a count. ``HOLD=264`` (or
+``--hold 264``) scales to another hold. It exits with 0
 when every part passes, 1 when a part fails, and 2 with an error and no verdict when a file is
 missing or garbled, when a part is in one file only, when the readings are not 8 ms and
 224 ms (within 1 ms) after S2 opens, for example because the two files are swapped, or when a

@@ -98,6 +98,21 @@ def output_estimate(hold, resistor, buffer, capacitance, kelvin, period, low=0.1
     return parts
 
 
+def sawtooth_tone(step, period, low=0.1, high=10.0):
+    """In-band rms of a sawtooth of peak-to-peak step repeating every period, the droop that
+    each refresh resets: its k-th harmonic at k / period has an rms of step / (pi k sqrt 2)."""
+    if not step >= 0 or not period > 0:
+        raise NoiseError(f"a sawtooth needs a step of 0 or more and a period above 0, not "
+                         f"{step} and {period}")
+    power = 0.0
+    harmonic = 1
+    while harmonic / period <= high:
+        if harmonic / period >= low:
+            power += (step / (np.pi * harmonic * np.sqrt(2))) ** 2
+        harmonic += 1
+    return float(np.sqrt(power))
+
+
 def resistor_spectrum(frequency, resistance, capacitance, kelvin):
     """Thermal noise of Rs at HOLD, through the pole that Rs makes with Ch."""
     corner = 1 / (2 * np.pi * resistance * capacitance)

@@ -1,4 +1,5 @@
-"""The screen's rule: two ATEST readings inside one TM=10 hold, scaled to a 32 ms hold at 70 C."""
+"""The screen's rule: two ATEST readings inside one TM=10 hold, scaled to a hold (32 ms unless
+given) at 70 C."""
 import csv
 import math
 from dataclasses import dataclass
@@ -38,6 +39,7 @@ class Reading:
 class Verdict:
     part: str
     droop_uv: float
+    hold_ms: float = HOLD_MS
 
     @property
     def passed(self):
@@ -88,8 +90,10 @@ def temperature_factor(temperature):
     raise ScreenError(f"a reading at {temperature} C is neither at {HOT_C:g} C nor at {COLD_C:g} C")
 
 
-def judge(first, second):
-    """The droop of one part over a 32 ms hold at 70 C, with the pedestal allowance."""
+def judge(first, second, hold_ms=HOLD_MS):
+    """The droop of one part over a hold of hold_ms at 70 C, with the pedestal allowance."""
+    if not 0 < hold_ms < math.inf:
+        raise ScreenError(f"a hold of {hold_ms} ms cannot be judged")
     if first.part != second.part:
         raise ScreenError(f"readings of {first.part} and {second.part} cannot be paired")
     if first.temperature != second.temperature:
@@ -102,14 +106,15 @@ def judge(first, second):
     if not (abs(gap - GAP_MS) <= TIME_TOLERANCE_MS and second.time < INHIBIT_MS):
         raise ScreenError(f"{first.part}: the second reading comes {gap} ms after the first, "
                           f"not {GAP_MS:g} ms inside the same hold")
-    leakage = abs(second.voltage - first.voltage) * 1e6 * HOLD_MS / gap
-    return Verdict(first.part, leakage * temperature_factor(first.temperature) + PEDESTAL_UV)
+    leakage = abs(second.voltage - first.voltage) * 1e6 * hold_ms / gap
+    return Verdict(first.part, leakage * temperature_factor(first.temperature) + PEDESTAL_UV,
+                   hold_ms)
 
 
-def screen(start, end):
+def screen(start, end, hold_ms=HOLD_MS):
     """Verdicts of every part, in the order of the first file."""
     first, second = read(start), read(end)
     if set(first) != set(second):
         missing = sorted(set(first) ^ set(second))
         raise ScreenError(f"parts in one file only: {', '.join(missing)}")
-    return [judge(first[part], second[part]) for part in first]
+    return [judge(first[part], second[part], hold_ms) for part in first]

@@ -56,3 +56,27 @@ def test_a_missing_or_garbled_waveform_fails(tmp_path):
     assert run_held(tmp_path).returncode != 0
     (tmp_path / held.RUNS["trap"]).unlink()
     assert run_held(tmp_path).returncode != 0
+
+
+def ramp_runs(folder, slope, stop):
+    """HOLD flat at 0 V until S2 opens at 3 ms, then falling at slope V/s, in all three runs."""
+    time = np.linspace(0.0, stop, 20001)
+    hold = np.where(time > 3e-3, -slope * (time - 3e-3), 0.0)
+    for file in held.RUNS.values():
+        np.savetxt(folder / file, np.column_stack((time, hold)))
+
+
+def test_each_hold_of_the_long_bench_is_judged_over_its_own_window(tmp_path, capsys):
+    ramp_runs(tmp_path, 25e-6, 0.3552)
+    held.report(tmp_path, 3e-3, [("", 0.264), ("_timer", 0.352)])
+    found = printed(capsys.readouterr().out)
+    assert found["droop_uv"] == pytest.approx(25 * 0.264, rel=1e-3)
+    assert found["droop_timer_uv"] == pytest.approx(25 * 0.352, rel=1e-3)
+    assert found["held_end_timer_uv"] == pytest.approx(-25 * 0.352, rel=1e-3)
+    assert "pedestal_timer_uv" not in found and "spike_timer_uv" not in found
+
+
+def test_a_run_that_ends_before_the_hold_fails(tmp_path):
+    ramp_runs(tmp_path, 25e-6, 0.3)
+    with pytest.raises(held.measure.MeasureError, match="before the hold's end"):
+        held.report(tmp_path, 3e-3, [("", 0.264), ("_timer", 0.352)])

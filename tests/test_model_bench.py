@@ -66,10 +66,16 @@ def test_a_temperature_in_kelvin_would_be_caught():
 
 
 def test_the_long_case_runs_the_droop_bench_with_its_hold_time():
-    deck = bench.droop_deck(224e-3)
+    deck = bench.held.deck(224e-3, convergence=False)
     assert "let holdtime = 224m" in deck and "let holdtime = 32m" not in deck
     assert "half the step" not in deck and deck.rstrip().endswith(".endc")
     assert "$ROOT" not in deck
+
+
+def test_the_long_hold_bench_keeps_its_convergence_runs():
+    deck = bench.held.deck(352e-3)
+    assert "let holdtime = 352m" in deck
+    assert deck.count("\ntran ") == 3 and "method=trap" in deck
 
 
 def test_check_lines_are_read_in_pairs():

@@ -122,3 +122,23 @@ def test_the_filter_resistor_spectrum_is_white_below_its_corner_and_halves_at_it
     assert spectrum[0] == pytest.approx(white)
     assert spectrum[1] == pytest.approx(white / 2)
     assert spectrum[2] == pytest.approx(white / (1 + 100 ** 2))
+
+
+def test_a_sawtooth_tone_counts_only_its_harmonics_in_band():
+    step = 60e-6
+    fundamental = step / (np.pi * np.sqrt(2))
+    # 264 ms: 3.79 and 7.58 Hz fall in band, 11.4 Hz does not
+    assert noise.sawtooth_tone(step, 0.264) == pytest.approx(fundamental * np.sqrt(1.25))
+    # 132 ms: 7.58 Hz only
+    assert noise.sawtooth_tone(step, 0.132) == pytest.approx(fundamental)
+    # 33 ms: 30.3 Hz, out of band
+    assert noise.sawtooth_tone(step, 0.033) == 0.0
+    # the tone scales with the step, so a factor of 2 shows
+    assert noise.sawtooth_tone(2 * step, 0.132) == pytest.approx(2 * fundamental)
+
+
+def test_a_sawtooth_with_a_negative_step_or_no_period_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.sawtooth_tone(-1e-6, 0.264)
+    with pytest.raises(noise.NoiseError):
+        noise.sawtooth_tone(1e-6, 0.0)

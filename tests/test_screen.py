@@ -99,3 +99,21 @@ def test_a_time_of_nan_fails_the_time_checks(first_ms, second_ms):
     second = rule.Reading("B1", 70.0, second_ms, 1.2)
     with pytest.raises(rule.ScreenError):
         rule.judge(first, second)
+
+
+def test_a_longer_hold_scales_the_leakage_and_not_the_allowance(capsys):
+    # A1 falls 0.5 mV in 224 ms: 589.3 uV over the 264 ms hold on CLK, plus 50 uV
+    found = {verdict.part: verdict for verdict in
+             rule.screen(CASES / "start.csv", CASES / "end.csv", hold_ms=264.0)}
+    assert found["A1"].droop_uv == pytest.approx(500 * 264 / 224 + 50, abs=0.01)
+    assert not found["A1"].passed
+    assert found["A3"].droop_uv == pytest.approx(50.0)
+    assert main(["--hold", "264", str(CASES / "start.csv"), str(CASES / "end.csv")]) == 1
+    assert "over 264 ms" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("arguments", [["--hold"], ["--hold", "long"], ["--hold", "0"],
+                                       ["--hold", "nan"], ["--hold", "-32"]])
+def test_a_hold_that_is_missing_or_not_a_positive_number_gives_no_verdict(capsys, arguments):
+    assert main(arguments + [str(CASES / "start.csv"), str(CASES / "end.csv")]) == 2
+    assert "pass" not in capsys.readouterr().out
