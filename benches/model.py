@@ -268,6 +268,8 @@ def main():
         estimate = noise_parts(spectra, capacitance, corner.temp, period)["total"]
         tone = noise.sawtooth_tone(abs(hot["leakage_a"]) * hold_time / capacitance, period)
         allowance = noise.sawtooth_tone(LEAKAGE_ALLOWANCE * hold_time / capacitance, period)
+        hold_droop = droop.droop(hot["charge_c"], hot["leakage_a"], capacitance, hold_time)
+        print(f"model_droop_{cycles}_uv = {hold_droop * 1e6:.3f}")
         print(f"noise_{cycles}_uvrms = {estimate * 1e6:.3f}")
         print(f"tone_{cycles}_uv = {tone * 1e6:.4f}")
         print(f"tone_allowance_{cycles}_uv = {allowance * 1e6:.3f}")
