@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
 """logic: the sequencer's randomised testbench against its model, and its reset test, in Icarus."""
+import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILD = ROOT / "build/logic"
+# signoff gives each run a folder of its own
+if "SIGNOFF_DIR" in os.environ:
+    BUILD = Path(os.environ["SIGNOFF_DIR"]) / "logic"
+else:
+    BUILD = ROOT / "build/logic"
 
 SEEDS = 8
 CYCLES = 20_000
@@ -15,8 +20,8 @@ BENCH = ["tests/rtl/lithe_seq_model.sv", "tests/rtl/lithe_seq_bench.sv", "rtl/li
 RESET = ["tests/rtl/lithe_seq_reset.sv", "rtl/lithe_seq.sv"]
 
 BENCH_SUMMARY = re.compile(r"(?m)^bench: (\d+) failed of (\d+) checks$")
-RESET_SUMMARY = re.compile(r"(?m)^reset: (\d+) unknown lines in (\d+) samples of 26$")
-LINES_PER_SAMPLE = 26
+RESET_SUMMARY = re.compile(r"(?m)^reset: (\d+) unknown lines in (\d+) samples of 28$")
+LINES_PER_SAMPLE = 28
 
 
 class LogicError(Exception):

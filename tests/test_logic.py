@@ -22,8 +22,8 @@ bench: 17 failed of 18199000 checks
 FATAL: tests/rtl/lithe_seq_bench.sv:611: checks failed
 """
 
-RESET = """CLK running: 7740 samples, CLK stopped low: 7602, CLK stopped high: 7602
-reset: 3 unknown lines in 22944 samples of 26
+RESET = """CLK running: 8424 samples, CLK stopped low: 8262, CLK stopped high: 8262, on OSC: 8402
+reset: 3 unknown lines in 33350 samples of 28
 """
 
 
@@ -36,14 +36,14 @@ def test_a_bench_log_with_failures():
 
 
 def test_a_reset_log():
-    assert logic.counts(RESET, RESET_SUMMARY, 1, "reset", 26) == (3, 22944)
+    assert logic.counts(RESET, RESET_SUMMARY, 1, "reset", 28) == (3, 33350)
 
 
 def test_the_two_summaries_are_not_confused():
     with pytest.raises(LogicError):
         logic.counts(RESET, BENCH_SUMMARY, 1, "bench")
     with pytest.raises(LogicError):
-        logic.counts(CLEAN, RESET_SUMMARY, 0, "reset", 26)
+        logic.counts(CLEAN, RESET_SUMMARY, 0, "reset", 28)
 
 
 @pytest.mark.parametrize("log", [
@@ -68,7 +68,7 @@ def test_more_failures_than_checks_fails():
     with pytest.raises(LogicError):
         logic.counts(FAILED.replace("of 18199000", "of 16"), BENCH_SUMMARY, 1, "bench")
     with pytest.raises(LogicError):
-        logic.counts(RESET.replace("in 22944", "in 0"), RESET_SUMMARY, 1, "reset", 26)
+        logic.counts(RESET.replace("in 33350", "in 0"), RESET_SUMMARY, 1, "reset", 28)
 
 
 @pytest.mark.parametrize("log, status", [(CLEAN, 1), (CLEAN, 139), (FAILED, 0), (FAILED, 2)])
@@ -103,3 +103,8 @@ def test_the_echo_leaves_out_the_fatal_report(tmp_path, capsys):
     shown = capsys.readouterr().out
     assert "FATAL" not in shown and "Time:" not in shown
     assert "bench: 17 failed of 18199000 checks" in shown and "coverage: one more line" in shown
+
+
+def test_a_reset_summary_of_another_width_fails():
+    with pytest.raises(LogicError):
+        logic.counts(RESET.replace("of 28", "of 26"), RESET_SUMMARY, 1, "reset", 28)

@@ -1,4 +1,4 @@
-// Reference model of the refresh sequencer, from the sequence and mode tables
+// Reference model of the refresh sequencer, from the sequence and mode tables, on SEQCLK
 `timescale 1ns / 1ps
 
 module lithe_seq_model (
@@ -6,6 +6,7 @@ module lithe_seq_model (
     input  logic       EN,
     input  logic [1:0] TM,
     input  logic [5:0] TRIM,
+    input  logic [1:0] RI,
     output logic       BG_EN,
     output logic       S1,
     output logic       S2,
@@ -19,7 +20,6 @@ module lithe_seq_model (
   localparam bit [1:0] NORMAL = 2'b00;
   localparam bit [1:0] TRIMMING = 2'b01;
   localparam bit [1:0] ATEST = 2'b10;
-  localparam int NORMAL_HOLD_END = 32;
   localparam int ATEST_HOLD_END = 256;
 
   // Sequence state
@@ -29,6 +29,9 @@ module lithe_seq_model (
   int       cycle;
   bit [1:0] word;
   bit [1:0] tm_samples[3];
+  bit [1:0] ri_word;
+  bit [1:0] ri_samples[3];
+  bit [1:0] interval;
   bit       precharging;
   bit       guarding;
 
@@ -43,6 +46,9 @@ module lithe_seq_model (
     cycle         = 0;
     word          = NORMAL;
     foreach (tm_samples[i]) tm_samples[i] = NORMAL;
+    ri_word       = 2'b00;
+    foreach (ri_samples[i]) ri_samples[i] = 2'b00;
+    interval      = 2'b00;
     precharging   = 1'b0;
     guarding      = 1'b0;
     core          = 1'b1;
@@ -56,13 +62,21 @@ module lithe_seq_model (
   endtask
 
   // Two synchroniser stages, then a word is taken when two successive synchronised samples
-  // agree. tm_samples holds the samples of the last three active edges, newest first.
+  // agree. The sample arrays hold the samples of the last three active edges, newest first.
   task automatic take_word;
     if (tm_samples[1] == tm_samples[2]) word = tm_samples[1];
     tm_samples[2] = tm_samples[1];
     tm_samples[1] = tm_samples[0];
     tm_samples[0] = TM;
+    if (ri_samples[1] == ri_samples[2]) ri_word = ri_samples[1];
+    ri_samples[2] = ri_samples[1];
+    ri_samples[1] = ri_samples[0];
+    ri_samples[0] = RI;
   endtask
+
+  function automatic int hold_end;
+    return 33 * (1 << interval) - 1;
+  endfunction
 
   function automatic int next_cycle(input bit [1:0] mode);
     // a refresh short of cycle 2 runs on whatever TM does
@@ -71,20 +85,22 @@ module lithe_seq_model (
     // TM=01 parks in cycle 2, and leaving it continues from cycle 3
     if (cycle == 2) return mode == TRIMMING ? 2 : 3;
 
-    // from the hold, TM=01, and TM=10 while GUARD is off ATEST, start a refresh at once
+    // from the hold, TM=01, TM=10 while GUARD is off ATEST, and any other word while GUARD is
+    // on ATEST, start a refresh at once
     if (mode == TRIMMING) return 0;
-    if (mode == ATEST && !guarding) return 0;
+    if ((mode == ATEST) != guarding) return 0;
 
-    if (cycle >= (mode == ATEST ? ATEST_HOLD_END : NORMAL_HOLD_END)) return 0;
+    if (cycle >= (mode == ATEST ? ATEST_HOLD_END : hold_end())) return 0;
     return cycle + 1;
   endfunction
 
-  task automatic step(input int next, input bit [1:0] mode);
+  task automatic step(input int next, input bit [1:0] mode, input bit [1:0] ri_mode);
     // A refresh started in TM=10 owes ATEST its precharge. Leaving TM=10 lets GUARD off ATEST
-    // at the next refresh.
+    // at the next refresh. The interval is fixed for the hold that follows.
     if (next == 0) begin
       precharging = mode == ATEST && !guarding;
       if (mode != ATEST) guarding = 1'b0;
+      interval = ri_mode;
     end
 
     // GUARD takes ATEST over in cycle 2 of a precharged refresh if TM=10 still holds
@@ -107,7 +123,7 @@ module lithe_seq_model (
   endtask
 
   task automatic rising;
-    bit [1:0] mode;
+    bit [1:0] mode, ri_mode;
 
     // reset synchroniser
     if (enabled_edges < 2) begin
@@ -116,6 +132,7 @@ module lithe_seq_model (
     end
 
     mode = word;
+    ri_mode = ri_word;
     take_word();
 
     // START: three cycles after the release, then on from cycle 3
@@ -123,12 +140,12 @@ module lithe_seq_model (
       start_cycles++;
       if (start_cycles == 3) begin
         starting = 1'b0;
-        step(3, mode);
+        step(3, mode, ri_mode);
       end
       return;
     end
 
-    step(next_cycle(mode), mode);
+    step(next_cycle(mode), mode, ri_mode);
   endtask
 
   initial reset_all();

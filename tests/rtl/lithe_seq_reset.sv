@@ -2,30 +2,38 @@
 `timescale 1ns / 1ps
 
 // One sequencer with its own CLK, which runs from power-up (STOP_LEVEL < 0) or stays at
-// STOP_LEVEL whenever the case stops it.
+// STOP_LEVEL whenever the case stops it. With ON_OSCILLATOR set, CKSEL is high from power-up
+// and CLK stays low.
 module lithe_seq_reset_case #(
-    parameter int STOP_LEVEL = -1
+    parameter int STOP_LEVEL = -1,
+    parameter bit ON_OSCILLATOR = 1'b0
 );
 
   localparam realtime HALF = 500_000.0;
+  localparam realtime OSC_HALF = 450_000.25;
   localparam int SHOWN_MAX = 20;
 
-  logic       CLK, EN;
-  logic [1:0] TM;
+  logic       CLK, EN, CKSEL;
+  logic [1:0] TM, RI;
   logic [5:0] TRIM;
+  logic       OSC = 1'b0;
   bit         running = 1'b0;
 
   wire BG_EN, BG_ENB, S1, S1B, S2, S2B, G, GB, SEL1, SEL1B, SEL2, SEL2B, EN_OUT, EN_OUTB;
   wire [5:0] TRIM_OUT, TRIM_OUTB;
+  wire OSCEN, OSCENB;
 
   lithe_seq dut (.*);
 
-  wire [0:25] lines = {BG_EN, BG_ENB, S1, S1B, S2, S2B, G, GB, SEL1, SEL1B, SEL2, SEL2B,
+  wire [0:27] lines = {BG_EN, BG_ENB, S1, S1B, S2, S2B, G, GB, SEL1, SEL1B, SEL2, SEL2B,
                        EN_OUT, EN_OUTB, TRIM_OUT[0], TRIM_OUTB[0], TRIM_OUT[1], TRIM_OUTB[1],
                        TRIM_OUT[2], TRIM_OUTB[2], TRIM_OUT[3], TRIM_OUTB[3], TRIM_OUT[4],
-                       TRIM_OUTB[4], TRIM_OUT[5], TRIM_OUTB[5]};
+                       TRIM_OUTB[4], TRIM_OUT[5], TRIM_OUTB[5], OSCEN, OSCENB};
 
   always #(HALF) if (running) CLK = !CLK;
+
+  // The oscillator runs while OSCEN is high and is held low otherwise.
+  always #(OSC_HALF) OSC = OSCEN === 1'b1 ? !OSC : 1'b0;
 
   // Counting
   int    samples = 0;
@@ -36,13 +44,14 @@ module lithe_seq_reset_case #(
   string step = "power-up";
 
   function automatic string clock_text;
+    if (ON_OSCILLATOR) return CKSEL ? "on OSC, CLK stopped" : "CKSEL low, CLK stopped";
     if (STOP_LEVEL < 0) return "CLK running";
     return $sformatf("CLK %s at %0d", running ? "running, stops" : "stopped", STOP_LEVEL);
   endfunction
 
   task automatic sample;
     samples++;
-    for (int i = 0; i < 26; i++)
+    for (int i = 0; i < 28; i++)
       if (lines[i] !== 1'b0 && lines[i] !== 1'b1) begin
         unknowns++;
         if (shown < SHOWN_MAX) begin
@@ -71,6 +80,10 @@ module lithe_seq_reset_case #(
   // Stimulus helpers
   task automatic edges(input int count);
     repeat (count) @(posedge CLK);
+  endtask
+
+  task automatic osc_edges(input int count);
+    repeat (count) @(posedge OSC);
   endtask
 
   task automatic later(input int microseconds);
@@ -108,6 +121,8 @@ module lithe_seq_reset_case #(
     EN = 1'b0;
     TM = 2'b00;
     TRIM = 6'd32;
+    CKSEL = 1'b0;
+    RI = 2'b00;
     sampling = 1'b1;
     start_clock();
     edges(5);
@@ -143,6 +158,77 @@ module lithe_seq_reset_case #(
     later(100);
     enable_rise("after the TM 10 hold");
     edges(40);
+
+    // EN falling in the middle of a switch to OSC and back, and on OSC
+    for (int count = 0; count < 6; count++) begin
+      CKSEL = 1'b1;
+      RI = 2'(count);
+      later(300 + 500 * count);
+      enable_fall($sformatf("%0d us into a switch to OSC", 300 + 500 * count));
+      later(1_700);
+      enable_rise("during CKSEL high");
+      edges(12);
+      CKSEL = 1'b0;
+      later(300 + 500 * count);
+      enable_fall($sformatf("%0d us into a switch to CLK", 300 + 500 * count));
+      edges(2);
+      later(250);
+      enable_rise("after CKSEL low");
+      edges(10);
+    end
+  endtask
+
+  // On OSC with CLK stopped low: power-up with CKSEL high, EN falling at each half of START and
+  // of a whole period, in the TM=01 and TM=10 states, and in a switch to the stopped CLK
+  task automatic oscillator_running;
+    later(1);
+    CLK = 1'b0;
+    EN = 1'b0;
+    TM = 2'b00;
+    TRIM = 6'd45;
+    CKSEL = 1'b1;
+    RI = 2'b01;
+    sampling = 1'b1;
+    later(300);
+    enable_rise("on OSC after power-up");
+
+    for (int count = 1; count <= 40; count++)
+      for (int half = 0; half < 2; half++) begin
+        osc_edges(count + 2);
+        if (half) @(negedge OSC);
+        later(150);
+        enable_fall($sformatf("%0d rising edges of OSC after EN, %s half", count + 2,
+                              half ? "low" : "high"));
+        TRIM = ~TRIM;
+        later(1_200 + 300 * half);
+        enable_rise("again on OSC");
+      end
+
+    TM = 2'b01;
+    osc_edges(14);
+    later(100);
+    enable_fall("in the TM 01 state on OSC");
+    later(1_500);
+    enable_rise("with TM 01 on OSC");
+    osc_edges(14);
+    TM = 2'b10;
+    osc_edges(60);
+    later(400);
+    enable_fall("in a TM 10 hold on OSC");
+    TM = 2'b00;
+    later(2_000);
+    enable_rise("after the TM 10 hold on OSC");
+    osc_edges(20);
+
+    // CLK stays stopped, so OSC's stall counter must not leave anything unknown.
+    CKSEL = 1'b0;
+    later(20_000);
+    enable_fall("with CKSEL low and CLK stopped");
+    later(2_000);
+    enable_rise("with CKSEL low and CLK stopped");
+    later(5_000);
+    CKSEL = 1'b1;
+    osc_edges(30);
   endtask
 
   // CLK stopped: power-up and EN both ways with no CLK edge, then EN falling with CLK stopped
@@ -153,6 +239,8 @@ module lithe_seq_reset_case #(
     EN = 1'b0;
     TM = 2'b00;
     TRIM = 6'd21;
+    CKSEL = 1'b0;
+    RI = 2'b11;
     sampling = 1'b1;
     later(5_000);
     enable_rise("with CLK stopped since power-up");
@@ -197,7 +285,8 @@ module lithe_seq_reset_case #(
   endtask
 
   initial begin
-    if (STOP_LEVEL < 0) clock_running();
+    if (ON_OSCILLATOR) oscillator_running();
+    else if (STOP_LEVEL < 0) clock_running();
     else clock_stopped();
     done = 1'b1;
   end
@@ -209,15 +298,17 @@ module lithe_seq_reset;
   lithe_seq_reset_case #(.STOP_LEVEL(-1)) clock_running ();
   lithe_seq_reset_case #(.STOP_LEVEL(0)) clock_low ();
   lithe_seq_reset_case #(.STOP_LEVEL(1)) clock_high ();
+  lithe_seq_reset_case #(.STOP_LEVEL(0), .ON_OSCILLATOR(1'b1)) oscillator ();
 
   initial begin
     int samples, unknowns;
-    wait (clock_running.done && clock_low.done && clock_high.done);
-    samples = clock_running.samples + clock_low.samples + clock_high.samples;
-    unknowns = clock_running.unknowns + clock_low.unknowns + clock_high.unknowns;
-    $display("CLK running: %0d samples, CLK stopped low: %0d, CLK stopped high: %0d",
-             clock_running.samples, clock_low.samples, clock_high.samples);
-    $display("reset: %0d unknown lines in %0d samples of 26", unknowns, samples);
+    wait (clock_running.done && clock_low.done && clock_high.done && oscillator.done);
+    samples = clock_running.samples + clock_low.samples + clock_high.samples + oscillator.samples;
+    unknowns = clock_running.unknowns + clock_low.unknowns + clock_high.unknowns
+               + oscillator.unknowns;
+    $display("CLK running: %0d samples, CLK stopped low: %0d, CLK stopped high: %0d, on OSC: %0d",
+             clock_running.samples, clock_low.samples, clock_high.samples, oscillator.samples);
+    $display("reset: %0d unknown lines in %0d samples of 28", unknowns, samples);
     if (unknowns != 0) $fatal(1, "unknown or floating lines after reset");
     $finish;
   end

@@ -10,9 +10,13 @@ module lithe_seq_tb;
   logic       EN = 1'b0;
   logic [1:0] TM = 2'b00;
   logic [5:0] TRIM = 6'd32;
+  logic       CKSEL = 1'b0;
+  logic [1:0] RI = 2'b00;
+  logic       OSC = 1'b0;
 
   logic BG_EN, BG_ENB, S1, S1B, S2, S2B, G, GB, SEL1, SEL1B, SEL2, SEL2B, EN_OUT, EN_OUTB;
   logic [5:0] TRIM_OUT, TRIM_OUTB;
+  logic OSCEN, OSCENB;
 
   lithe_seq dut (.*);
 
@@ -214,8 +218,8 @@ module lithe_seq_tb;
     #0.01;
     check(BG_EN === 1'b1 && EN_OUT === 1'b1, "EN rising starts the core at once");
     @(negedge S2);
-    check($realtime - en_rise > 4.0 * PERIOD && $realtime - en_rise <= 5.0 * PERIOD,
-          "first S2 opening 4 to 5 ms after EN");
+    check($realtime - en_rise > 5.5 * PERIOD && $realtime - en_rise <= 6.5 * PERIOD,
+          "first S2 opening 5.5 to 6.5 ms after EN");
     hold_start = $realtime;
     #(1.5 * PERIOD);
     check(near(fall_time[S1_I], hold_start + HALF), "first hold: S1 opens half a cycle after S2");
@@ -356,8 +360,8 @@ module lithe_seq_tb;
     EN = 1'b1;
     en_rise = $realtime;
     @(negedge S2);
-    check($realtime - en_rise > 4.0 * PERIOD && $realtime - en_rise <= 5.0 * PERIOD,
-          "second EN: first S2 opening 4 to 5 ms after EN");
+    check($realtime - en_rise > 5.5 * PERIOD && $realtime - en_rise <= 6.5 * PERIOD,
+          "second EN: first S2 opening 5.5 to 6.5 ms after EN");
     check_normal_refresh("second EN");
 
     check_rules();
