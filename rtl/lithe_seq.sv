@@ -49,7 +49,12 @@ module lithe_seq (
   logic clk_request, osc_request;
   logic clk_release, osc_release;
   logic clk_reset_n, osc_reset_n;
-  logic clk_gated, osc_gated, seq_clock;
+  logic seq_clock;
+
+  // Kept as nets of their own, so that synthesis leaves an AND gate per source on which the
+  // timer infers a clock-gating check. Folded into one AND-OR cell, the OSC side went unchecked.
+  (* keep *) logic clk_gated;
+  (* keep *) logic osc_gated;
 
   assign clk_request = !CKSEL && !osc_meta && !osc_on;
   assign osc_request = CKSEL && !clk_meta && !clk_on;
