@@ -21,7 +21,7 @@ Rsel2 sel2_s sel2 1k
 Rsel2b sel2b_s sel2b 1k
 
 Vcell vdd vdd_cell 0
-XBIAS vdd 0 hi lo ib_bg ib_gd ib_buf lithe_bias
+XBIAS vdd 0 hi lo ib_bg ib_gd ib_buf 0 lithe_bias
 XLBUF ib_buf ib_buf vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XBG vdd_cell 0 hi lo ib_bg hi hi hi hi hi lo vbg vbgf lithe_bandgap
 XHOLD vbgf mid hold guard hi lo hi lo lo hi 0 lithe_hold

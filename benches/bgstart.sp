@@ -26,7 +26,7 @@ Vguard guard_s 0 1.2
 Rguard guard_s guard 10k
 
 * Ch straight on VBGF is the heaviest load the core can see in a refresh.
-XBIAS_n vdd 0 en enb ib_bg_n ib_gd_n ib_buf_n lithe_bias
+XBIAS_n vdd 0 en enb ib_bg_n ib_gd_n ib_buf_n 0 lithe_bias
 XLGD_n ib_gd_n ib_gd_n vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLBUF_n ib_buf_n ib_buf_n vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XBG_n vdd_n 0 bgen bgenb ib_bg_n hi hi hi hi hi lo vbg_n vbgf_n lithe_bandgap
@@ -35,7 +35,7 @@ XMUX_n vdd 0 guard vbg_n lo hi lo hi atest_n lithe_mux
 XCPAD_n atest_n 0 cparasitic c=1p
 XCW1_n vbg_n 0 cparasitic c=30f
 
-XBIAS_p vdd 0 en enb ib_bg_p ib_gd_p ib_buf_p lithe_bias
+XBIAS_p vdd 0 en enb ib_bg_p ib_gd_p ib_buf_p 0 lithe_bias
 XLGD_p ib_gd_p ib_gd_p vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLBUF_p ib_buf_p ib_buf_p vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XBG_p vdd_p 0 bgen bgenb ib_bg_p hi hi hi hi hi lo vbg_p vbgf_p lithe_bandgap

@@ -10,7 +10,7 @@ VENB enb_src 0 PWL(0 {vdd} 0.5m {vdd} 0.5001m 0)
 REN en_src en 1k
 RENB enb_src enb 1k
 
-XBIAS vddb 0 en enb ib_bg ib_gd ib_buf lithe_bias
+XBIAS vddb 0 en enb ib_bg ib_gd ib_buf 0 lithe_bias
 
 * consumer diodes, IB_BUF through a 0 V sense source
 VSENSE ib_buf ib_buf_load 0

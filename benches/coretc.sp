@@ -49,7 +49,7 @@ XQP36 pc pc 0 0 npn13G2 Nx=1 selft=0
 * the cell at code 32 with its own amplifier and bias
 Vdd vdd 0 {vdd}
 Vcell vdd vdd_cell 0
-XBIAS vdd 0 en enb ib_bg ib_gd ib_buf lithe_bias
+XBIAS vdd 0 en enb ib_bg ib_gd ib_buf 0 lithe_bias
 XBG vdd_cell 0 en enb ib_bg tb0 tb1 tb2 tb3 tb4 tb5 vbg vbgf lithe_bandgap
 XLGD ib_gd ib_gd vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLBUF ib_buf ib_buf vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -7,7 +7,7 @@ VDDG vddg 0 {vdd}
 * EN on, hold state of TM=10 with G and SEL1 closed
 RHI vdd hi 1k
 RLO lo 0 1k
-XBIAS vdd 0 hi lo ib_bg ib_gd ib_buf lithe_bias
+XBIAS vdd 0 hi lo ib_bg ib_gd ib_buf 0 lithe_bias
 XLBG ib_bg ib_bg vdd vdd sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XLBUF ib_buf ib_buf vdd vdd sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

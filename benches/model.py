@@ -25,7 +25,7 @@ Vcell vdd vdd_cell 0
 Vhigh high_s 0 {vdd}
 Rhigh high_s hi 1k
 Rlow lo 0 1k
-XBIAS vdd 0 hi lo ib_bg ib_gd ib_buf lithe_bias
+XBIAS vdd 0 hi lo ib_bg ib_gd ib_buf 0 lithe_bias
 XLGD ib_gd ib_gd vdd vdd sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XBG vdd_cell 0 hi lo ib_bg hi hi hi hi hi lo vbg vbgf lithe_bandgap
 XHOLD vbgf mid hold guard hi lo hi lo lo hi 0 lithe_hold

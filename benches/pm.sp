@@ -9,7 +9,7 @@ VDDB vddb 0 {vdd}
 * enables and bias
 RHI vdd hi 1k
 RLO lo 0 1k
-XBIAS vdd 0 hi lo ib_bg ib_gd ib_buf lithe_bias
+XBIAS vdd 0 hi lo ib_bg ib_gd ib_buf 0 lithe_bias
 XLBG ib_bg ib_bg vdd vdd sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XLGD ib_gd ib_gd vdd vdd sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

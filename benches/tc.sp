@@ -1,6 +1,6 @@
 * tc: VOUT over 0 to 70 C after one trim at 27 C, core, hold and buffer held in the TM=01 state
 
-XBIAS vdd 0 h_en h_enb ib_bg ib_gd ib_buf lithe_bias
+XBIAS vdd 0 h_en h_enb ib_bg ib_gd ib_buf 0 lithe_bias
 XBG vdd 0 h_en h_enb ib_bg tb0 tb1 tb2 tb3 tb4 tb5 vbg vbgf lithe_bandgap
 XHOLD vbgf mid hold guard h_en h_enb h_en h_enb h_enb h_en 0 lithe_hold
 XGUARD vdd 0 h_en ib_gd hold guard lithe_guard

@@ -20,7 +20,7 @@ XLT4 VDD VSS TRIM4 TRIMB4 h_trim4 h_trimb4 lithe_ls
 XLT5 VDD VSS TRIM5 TRIMB5 h_trim5 h_trimb5 lithe_ls
 
 * bias, core, hold, buffers, test mux
-XBIAS VDD VSS h_en h_enb ib_bg ib_gd ib_buf lithe_bias
+XBIAS VDD VSS h_en h_enb ib_bg ib_gd ib_buf VSS lithe_bias
 XBG VDD VSS h_bgen h_bgenb ib_bg h_trimb0 h_trimb1 h_trimb2 h_trimb3 h_trimb4 h_trimb5 vbg vbgf
 + lithe_bandgap
 XHOLD vbgf mid hold guard h_s1 h_s1b h_s2 h_s2b h_g h_gb VSS lithe_hold

@@ -1,5 +1,5 @@
 * lithe_bias
-.subckt lithe_bias VDD VSS EN ENB IB_BG IB_GD IB_BUF
+.subckt lithe_bias VDD VSS EN ENB IB_BG IB_GD IB_BUF IB_OSC
 * sg13_hv_nmos draws a drain-to-bulk current that rises steeply with its drain voltage (ff, 70 C,
 * 100 nA: about 0.6 nA at 2.8 V, 1 pA at 1.6 V), and that current follows the supply. So no nMOS
 * here has its drain above about 2.1 V at 3.6 V; pMOS diodes and a pMOS cascode take up the
@@ -36,6 +36,12 @@ XMBUF BUF_CASC NBIAS VSS VSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16
 XMBUFC BUF_DROP VCASC BUF_CASC VSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as XMBGC
 XMBUFD1 BUF_D1 BUF_D1 IB_BUF IB_BUF sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as XMD1
 XMBUFD2 BUF_DROP BUF_DROP BUF_D1 BUF_D1 sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ as XMD1
+* The oscillator's leg is an eighth of a unit. Its consumer switches it off, which pulls IB_OSC
+* to VSS, so it has a cascode bias of its own as the core's output has.
+XMOSC OSC_CASC NBIAS VSS VSS sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ an eighth of XMN1
+XMOSCC OSC_DROP VCASC_OSC OSC_CASC VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ an eighth of XMBGC
+XMOSCD1 OSC_D1 OSC_D1 IB_OSC IB_OSC sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ an eighth of XMD1
+XMOSCD2 OSC_DROP OSC_DROP OSC_D1 OSC_D1 sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMOSCD1
 
 * cascode bias, 25 nA each
 * The core's output has a cascode bias of its own. When BG_EN switches the core's output onto
@@ -45,6 +51,8 @@ XMPC VCASC PBIAS VDD VDD sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMNC VCASC VCASC VSS VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, VGS a drain saturation above XMBGC's
 XMPCBG VCASC_BG PBIAS VDD VDD sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copies XMPC
 XMNCBG VCASC_BG VCASC_BG VSS VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copies XMNC
+XMPCOSC VCASC_OSC PBIAS VDD VDD sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copies XMPC
+XMNCOSC VCASC_OSC VCASC_OSC VSS VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copies XMNC
 
 * power-down
 XMOFFP PBIAS EN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum, a switch to the rail
@@ -64,5 +72,6 @@ XCKICK KICK VDD cap_cmim w=8u l=8u $ 96 fF, several times the KICK node
 XCBG IB_BG VSS cparasitic c=20f
 XCGD IB_GD VSS cparasitic c=20f
 XCBUF IB_BUF VSS cparasitic c=20f
+XCOSC IB_OSC VSS cparasitic c=20f
 XCN NBIAS VSS cparasitic c=5f
 .ends lithe_bias

@@ -4,7 +4,7 @@
 XHOLD vbgf mid hold guard h_s1 h_s1b h_s2 h_s2b h_g h_gb vss lithe_hold
 XGUARD vdd vss h_en ib_gd hold guard lithe_guard
 XBUF vdd vss h_en h_enb ib_buf hold vout lithe_buffer
-XBIAS vdd vss h_en h_enb ib_bg ib_gd ib_buf lithe_bias
+XBIAS vdd vss h_en h_enb ib_bg ib_gd ib_buf vss lithe_bias
 XLS1 vdd vss s1 s1b h_s1 h_s1b lithe_ls
 XLS2 vdd vss s2 s2b h_s2 h_s2b lithe_ls
 XLG vdd vss g gb h_g h_gb lithe_ls

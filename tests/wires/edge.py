@@ -16,7 +16,7 @@ UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
 
 DECK = """* edge: HOLD in a sample, a 1.2 V edge on a wire over the bandgap core at 0.2 ms
 .include "{netlist}"
-XBIAS vdd 0 h_en h_enb ib_bg ib_gd ib_buf lithe_bias
+XBIAS vdd 0 h_en h_enb ib_bg ib_gd ib_buf 0 lithe_bias
 XBG vdd 0 h_en h_enb ib_bg h_en h_en h_en h_en h_en h_enb vbg vbgf aggr lithe_bandgap_wire
 XHOLD vbgf mid hold guard h_en h_enb h_en h_enb h_enb h_en 0 lithe_hold
 XGUARD vdd 0 h_en ib_gd hold guard lithe_guard
