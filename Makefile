@@ -5,7 +5,7 @@ JOBS ?= 3
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl gds flow typ corners crossings reach spread model screen plots test signoff pending datasheet clean
+.PHONY: all deps rtl gds flow typ corners crossings long reach spread model screen plots test signoff pending datasheet clean
 
 all: rtl gds flow
 
@@ -66,6 +66,13 @@ crossings: deps rtl gds
 	-signoff sim sweeps/crossings.toml whole tm10 --corner fast_hot_low,ff_wcs -j $(JOBS) \
 		--out build/crossings/whole
 	$(PYTHON) sweeps/corners_doc.py crossings
+
+# the whole circuit at tt at the intervals of 66, 132 and 264 cycles on CLK, and the datasheet's
+# table and plot of current, droop and noise against the interval, with make model's runs at tt
+long: deps rtl gds
+	-signoff sim signoff/lithe.toml whole whole_66 whole_132 whole_264 model droop droop_long \
+		--corner tt -j $(JOBS) --out build/long
+	$(PYTHON) doc/plots/intervals.py build/long
 
 # spread of VOUT at code 32 and the trim's reach in sigmas, 30 samples of the tc bench a corner
 reach: deps

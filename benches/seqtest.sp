@@ -21,10 +21,14 @@ RTRIM2 TRIM2 0 1k
 RTRIM3 TRIM3 0 1k
 RTRIM4 TRIM4 0 1k
 RTRIM5 TRIM5 VDDL 1k
+RCKSEL CKSEL 0 1k
+RRI0 RI0 0 1k
+RRI1 RI1 0 1k
+ROSC OSC 0 1k
 
-XSEQ VDDL 0 CLK EN TM0 TM1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+XSEQ VDDL 0 CLK EN TM0 TM1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CKSEL RI0 RI1 OSC
 + BGEN BGENB S1 S1B S2 S2B G GB SEL1 SEL1B SEL2 SEL2B ENL ENLB
-+ T0 TB0 T1 TB1 T2 TB2 T3 TB3 T4 TB4 T5 TB5 lithe_seq_drv
++ T0 TB0 T1 TB1 T2 TB2 T3 TB3 T4 TB4 T5 TB5 OSCEN OSCENB lithe_seq_drv
 
 * Level shifters, each output named after its line and loaded with about one switch and its wire
 XLS1 VDD 0 BGEN BGENB H_BGEN H_BGENB lithe_ls
@@ -40,6 +44,7 @@ XLS10 VDD 0 T2 TB2 H_T2 H_TB2 lithe_ls
 XLS11 VDD 0 T3 TB3 H_T3 H_TB3 lithe_ls
 XLS12 VDD 0 T4 TB4 H_T4 H_TB4 lithe_ls
 XLS13 VDD 0 T5 TB5 H_T5 H_TB5 lithe_ls
+XLS14 VDD 0 OSCEN OSCENB H_OSCEN H_OSCENB lithe_ls
 
 CL1 H_BGEN 0 100f
 CL2 H_BGENB 0 100f
@@ -67,11 +72,13 @@ CL23 H_T4 0 100f
 CL24 H_TB4 0 100f
 CL25 H_T5 0 100f
 CL26 H_TB5 0 100f
+CL27 H_OSCEN 0 100f
+CL28 H_OSCENB 0 100f
 
 .control
 set num_threads=1
 set lines = ( bgen bgenb s1 s1b s2 s2b g gb sel1 sel1b sel2 sel2b enl enlb )
-set lines = ( $lines t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 t5 tb5 )
+set lines = ( $lines t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 t5 tb5 oscen oscenb )
 save vdd en
 foreach line $lines
   save $line h_$line

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """startup: VOUT from EN at two phases of EN against CLK, judged after the first refresh."""
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from lithe import measure, sim, stimulus
 
@@ -14,10 +15,18 @@ AFTER_REFRESH = 5e-3
 def main():
     corner = sim.Corner()
     code = stimulus.trimmed(corner)
+
+    # both phases at once, each on one thread
+    def run(phase):
+        return stimulus.simulate(corner, f"startup_{phase}", f"start-up, EN {phase}", code,
+                                 PHASES[phase], STOP)
+
+    with ThreadPoolExecutor(max_workers=len(PHASES)) as pool:
+        waves = dict(zip(PHASES, pool.map(run, PHASES)))
+
     worst = 0.0
     for phase, enable in PHASES.items():
-        wave = stimulus.simulate(corner, f"startup_{phase}", f"start-up, EN {phase}", code,
-                                 enable, STOP)
+        wave = waves[phase]
         starts = measure.rising_edges(wave["time"], wave["bgen"], corner.vdd / 2)
         if len(starts) < 2:
             raise measure.MeasureError(f"EN {phase}: no refresh after START")

@@ -7,20 +7,20 @@ from lithe import measure, sim, stimulus
 
 ENABLE = 0.3e-3
 
-# reference: TM=00 throughout, to 1 ms past the first normal refresh's S2 opening at 37.5 ms
-REFERENCE = (((0.0, 0),), 38.5e-3)
+# reference: TM=00 throughout, to 1 ms past the first normal refresh's S2 opening at 39.5 ms
+REFERENCE = (((0.0, 0),), 40.5e-3)
 
 # TM=10 taken mid-hold, from TM=01, and at cycles 0, 1 and 2 of a running refresh. The
 # synchroniser takes a word at the fourth rising edge after it changes, START's S2 opens at
-# 4.5 ms and the first refresh after START has its cycle 0 at 34.5 ms. Each run ends 5.5 ms
+# 6.5 ms and the first refresh after START has its cycle 0 at 36.5 ms. Each run ends 5.5 ms
 # after BG_EN last falls, so that the refresh's own transient on HOLD has died away before the
 # end is judged.
 CASES = {
     "hold": (((0.0, 0), (15.0e-3, 2)), 30e-3),
     "trim": (((0.0, 1), (10.0e-3, 2)), 25e-3),
-    "cycle0": (((0.0, 0), (31.0e-3, 2)), 48e-3),
-    "cycle1": (((0.0, 0), (32.0e-3, 2)), 48e-3),
-    "cycle2": (((0.0, 0), (33.0e-3, 2)), 48e-3),
+    "cycle0": (((0.0, 0), (33.0e-3, 2)), 50e-3),
+    "cycle1": (((0.0, 0), (34.0e-3, 2)), 50e-3),
+    "cycle2": (((0.0, 0), (35.0e-3, 2)), 50e-3),
 }
 # runs at once, each on one thread
 WORKERS = 3

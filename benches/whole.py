@@ -1,21 +1,40 @@
 #!/usr/bin/env python3
-"""whole: trim at 27 C in the TM=01 state, then 75 ms of the whole circuit from EN."""
+"""whole: trim at 27 C in the TM=01 state, then the whole circuit from EN through START and two
+refreshes, on CLK or (--timer) on the internal timer, at an interval of 33 cycles or
+(--interval) 66, 132 or 264."""
+import argparse
 import sys
 
 from lithe import measure, sim, stimulus
 
 TARGET = 1.2
-REFRESH_WINDOW = 5e-3
-STOP = 75e-3
 ENABLE = 0.3e-3
-# S2 opens at cycle 3 and BG_EN falls at cycle 4: VOUT is read again 4 ms after cycle 0
-HELD_AFTER = 4e-3
+CLK_PERIOD = 1e-3
+INTERVALS = {33: 0, 66: 1, 132: 2, 264: 3}
+# The run covers START and two refreshes of the interval, 77 ms at 33 cycles of CLK. START
+# ends with S2 opening about 6.5 cycles after EN. A refresh is judged over 5 cycles from its
+# cycle 0, and VOUT is read again 4 cycles after cycle 0, where S2 has opened and BG_EN has
+# fallen.
+EXTRA_CYCLES = 11
+REFRESH_CYCLES = 5
+HELD_CYCLES = 4
 
 
-def main():
+def main(arguments):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--timer", action="store_true")
+    parser.add_argument("--interval", type=int, choices=sorted(INTERVALS), default=33)
+    options = parser.parse_args(arguments)
+
     corner = sim.Corner()
     code = stimulus.trimmed(corner)
-    wave = stimulus.simulate(corner, "whole", "whole circuit from EN", code, ENABLE, STOP)
+    cycle = stimulus.timer_period(corner, code) if options.timer else CLK_PERIOD
+    stop = (2 * options.interval + EXTRA_CYCLES) * cycle
+    name = "whole_timer" if options.timer else "whole"
+    source = "the internal timer" if options.timer else "CLK"
+    wave = stimulus.simulate(corner, name, f"whole circuit from EN on {source}, "
+                             f"{options.interval} cycles", code, ENABLE, stop,
+                             timer=options.timer, interval=INTERVALS[options.interval])
 
     time = wave["time"]
     half = corner.vdd / 2
@@ -24,11 +43,16 @@ def main():
     if len(starts) < 3:
         raise measure.MeasureError(f"expected START and two refreshes, saw {len(starts)} BG_EN pulses")
     first, second = starts[1], starts[2]
+    period = second - first
+    if abs(period / (options.interval * cycle) - 1) > 0.02:
+        raise measure.MeasureError(f"the refresh period is {period * 1e3:.3f} ms, not "
+                                   f"{options.interval} cycles of {cycle * 1e3:.4f} ms")
+    window = REFRESH_CYCLES * cycle
     start_end = measure.falling_edges(time, wave["s2"], half)[0]
     for number, start in enumerate((first, second), 1):
         before = measure.value_at(time, wave["vout"], start)
-        after = measure.value_at(time, wave["vout"], start + HELD_AFTER)
-        step = measure.refresh_step(time, wave["vout"], [start], REFRESH_WINDOW)
+        after = measure.value_at(time, wave["vout"], start + HELD_CYCLES * cycle)
+        step = measure.refresh_step(time, wave["vout"], [start], window)
         print(f"refresh {number}: VOUT {before:.6f} V at cycle 0, {after:.6f} V at cycle 4 "
               f"(held again, {(after - before) * 1e6:+.1f} uV), step {step * 1e3:.4f} mV")
 
@@ -36,14 +60,15 @@ def main():
     print(f"window_start_ms = {first * 1e3:.4f}")
     print(f"cycle0_first_refresh_ms = {first * 1e3:.4f}")
     print(f"window_stop_ms = {second * 1e3:.4f}")
+    print(f"refresh_period_ms = {period * 1e3:.4f}")
     print(f"iavg_ua = {current * 1e6:.4f}")
-    print(f"step_mv = {measure.refresh_step(time, wave['vout'], [first, second], REFRESH_WINDOW) * 1e3:.4f}")
+    print(f"step_mv = {measure.refresh_step(time, wave['vout'], [first, second], window) * 1e3:.4f}")
     print(f"vout_error_mv = {measure.output_error(time, wave['vout'], start_end, TARGET) * 1e3:.4f}")
     print(f"vout_end_v = {wave['vout'][-1]:.6f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except measure.MeasureError as error:
         sys.exit(f"error: {error}")

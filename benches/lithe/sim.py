@@ -13,7 +13,7 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # Control lines of lithe_analog in port order, each followed by its complement
 LINES = ["bgen", "s1", "s2", "g", "sel1", "sel2", "en",
-         "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]
+         "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "oscen"]
 
 
 def complement(line):

@@ -6,20 +6,22 @@ from .sim import ROOT, complement, control_ports
 
 # Saved vectors of a whole-circuit run, in wrdata column order
 SAVED = ["vout", "ivdd", "bgen", "s1", "s2", "g", "sel1", "sel2", "hold", "vbgf", "vbg", "guard",
-         "atest"]
+         "atest", "osc"]
 VECTORS = ["v(vout)", "i(vdd)", "v(xdut.h_bgen)", "v(xdut.h_s1)", "v(xdut.h_s2)",
            "v(xdut.h_g)", "v(xdut.h_sel1)", "v(xdut.h_sel2)", "v(xdut.hold)", "v(xdut.vbgf)",
-           "v(xdut.vbg)", "v(xdut.guard)", "v(atest)"]
+           "v(xdut.vbg)", "v(xdut.guard)", "v(atest)", "v(osc)"]
 
-# TM=01 state of the control lines, as the sequencer holds it
-TRIM_STATE = {"bgen": 1, "s1": 1, "s2": 1, "g": 0, "sel1": 0, "sel2": 1, "en": 1}
+# TM=01 state of the control lines, as the sequencer holds it on CLK
+TRIM_STATE = {"bgen": 1, "s1": 1, "s2": 1, "g": 0, "sel1": 0, "sel2": 1, "en": 1, "oscen": 0}
+# a hold with the internal timer running
+TIMER_STATE = {"bgen": 0, "s1": 0, "s2": 0, "g": 1, "sel1": 0, "sel2": 0, "en": 1, "oscen": 1}
 
 # Node 0 of the whole-circuit decks sits at the held level, GROUND above VSS, so HOLD floats
 # near 0 V. Each cap_cmim has a 55 mOhm series resistor to an inner node, and at 1.2 V the
 # resolution of those node voltages drains a floating 40 pF node by 0.1 to 20 mV a hold.
 GROUND = 1.2
 
-DUT = "XDUT vdd vss vout atest " + " ".join(control_ports()) + " lithe_analog"
+DUT = "XDUT vdd vss vddl vout atest osc " + " ".join(control_ports()) + " lithe_analog"
 # With node 0 at the held level, ngspice's gmin of 1 pS pulls floating nodes towards it.
 # ATEST, near VSS, then climbed about 1 V/s and HOLD rose 11 uV a hold at slow_cold. A gmin of
 # 1 fS leaves both alone.
@@ -28,6 +30,10 @@ GMIN = ".options gmin=1e-15\n"
 # the matrix singular, so every node gets a shunt of 1 fS to node 0. By calculation that
 # moves a floating ATEST by 8 uV over a 75 ms run and HOLD, at node 0, not at all.
 SHUNT = ".options rshunt=1e15\n"
+# With the oscillator's idle latch and comparators in the netlist, the static decks' operating
+# point failed at every step at 1 fS, and dynamic gmin stepping finds it at 1 pS. Every node of
+# those decks is driven, so 1 pS moves VOUT by well under 1 uV.
+STATIC_SHUNT = ".options rshunt=1e12\n"
 SUPPLIES = (f".param ground={GROUND}\nVss vss 0 {-GROUND}\n"
             "Vdd vdd vss {vdd}\nVddl vddl vss {vddl}\n")
 LOADS = "Cload vout vss 200p\nCpad atest vss 1p\n"
@@ -69,7 +75,7 @@ def trim_table(corner):
 
     One dc sweep of the code carries each solution on to the next code. An operating point for
     each code gave the same table to six digits and took ten to twenty times as long."""
-    body = (SHUNT + SUPPLIES + LOADS + DUT + "\n" + static_lines(TRIM_STATE, corner.vddl)
+    body = (STATIC_SHUNT + SUPPLIES + LOADS + DUT + "\n" + static_lines(TRIM_STATE, corner.vddl)
             + "Vcode code_level vss 0\n")
     body += ".control\nset num_threads=1\n"
     body += f"dc vcode 0 {CODES - 1} 1\n"
@@ -109,13 +115,21 @@ def driver():
     return (ROOT / "benches/lithe/seq_driver.sp").read_text() + model
 
 
-def run_body(corner, code, enable, stop, data, modes=((0.0, 0),), loads=LOADS):
+def run_body(corner, code, enable, stop, data, modes=((0.0, 0),), loads=LOADS, timer=False,
+             interval=0):
     """Sequencer and analog part from EN, saving SAVED into data. modes lists (time, TM)
-    steps, each taken with a 100 ns edge."""
+    steps, each taken with a 100 ns edge. With timer, CKSEL is high and CLK stays low, and
+    interval is the RI code."""
     body = GMIN + SHUNT + SUPPLIES + loads + driver() + "\n" + DUT + "\n"
-    body += ("XSEQ vddl vss clk en tm0 tm1 trim0 trim1 trim2 trim3 trim4 trim5 "
+    body += ("XSEQ vddl vss clk en tm0 tm1 trim0 trim1 trim2 trim3 trim4 trim5 cksel ri0 ri1 osc "
              + " ".join(control_ports()) + " lithe_seq_drv\n")
-    body += "Vclk clk_s vss pulse(0 {vddl} 0.5m 100n 100n 0.4999m 1m)\nRclk clk_s clk 1k\n"
+    if timer:
+        body += "Vclk clk_s vss 0\nRclk clk_s clk 1k\n"
+    else:
+        body += "Vclk clk_s vss pulse(0 {vddl} 0.5m 100n 100n 0.4999m 1m)\nRclk clk_s clk 1k\n"
+    body += driven("cksel", corner.vddl * timer)
+    for bit in range(2):
+        body += driven(f"ri{bit}", corner.vddl * ((interval >> bit) & 1))
     body += f"Ven en_s vss pwl(0 0 {enable} 0 {enable + 100e-9} {{vddl}})\nRen en_s en 1k\n"
     for bit in range(2):
         points = []
@@ -138,6 +152,24 @@ def run_body(corner, code, enable, stop, data, modes=((0.0, 0),), loads=LOADS):
     return body
 
 
+def timer_period(corner, code, stop=4e-3):
+    """The internal timer's period at the corner, from a short run of the analog part held in
+    a hold with OSCEN high: the mean of its whole periods after the first rising edge."""
+    body = (STATIC_SHUNT + SUPPLIES + LOADS + DUT + "\n" + static_lines(TIMER_STATE, corner.vddl)
+            + f"Vcode code_level vss {code}\n")
+    body += ".control\nset num_threads=1\nsave v(osc)\n"
+    body += f"tran 1u {stop} 0 2u\nset wr_singlescale\nwrdata timer.dat v(osc)\nquit\n.endc\n"
+    corner.run("timer", corner.deck("internal timer's period", body))
+    wave = read_wrdata(corner.folder / "timer.dat", ["osc"])
+    edges = rising_edges(wave["time"], wave["osc"] + GROUND, corner.vddl / 2)
+    if len(edges) < 3:
+        raise MeasureError(f"the internal timer gave {len(edges)} rising edges in "
+                           f"{stop * 1e3:g} ms")
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    print(f"timer_period_ms = {period * 1e3:.4f}")
+    return period
+
+
 def trimmed(corner):
     """The trim search, with the code printed as a figure."""
     code = trim_search(corner)
@@ -146,13 +178,15 @@ def trimmed(corner):
     return code
 
 
-def simulate(corner, name, title, code, enable, stop, modes=((0.0, 0),), loads=LOADS):
+def simulate(corner, name, title, code, enable, stop, modes=((0.0, 0),), loads=LOADS,
+             timer=False, interval=0):
     """One run from EN (see run_body), saved as NAME.dat, read back as named vectors with
     their voltages against VSS."""
     data = f"{name}.dat"
     print(f"{name}: {stop * 1e3:.1f} ms from EN at {corner.name}")
     corner.run(name, corner.deck(title, run_body(corner, code, enable=enable, stop=stop,
-                                                 data=data, modes=modes, loads=loads)))
+                                                 data=data, modes=modes, loads=loads,
+                                                 timer=timer, interval=interval)))
     wave = read_wrdata(corner.folder / data, SAVED)
     for name in SAVED:
         if name != "ivdd":
