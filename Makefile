@@ -5,7 +5,7 @@ JOBS ?= 3
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl gds flow typ corners crossings long reach spread model screen plots test signoff pending datasheet clean
+.PHONY: all deps rtl gds flow typ corners crossings long osc reach spread model screen plots test signoff pending datasheet clean
 
 all: rtl gds flow
 
@@ -70,9 +70,15 @@ crossings: deps rtl gds
 # the whole circuit at tt at the intervals of 66, 132 and 264 cycles on CLK, and the datasheet's
 # table and plot of current, droop and noise against the interval, with make model's runs at tt
 long: deps rtl gds
-	-signoff sim signoff/lithe.toml whole whole_66 whole_132 whole_264 model droop droop_long \
+	-signoff sim signoff/lithe.toml whole whole_66 whole_132 whole_264 model droop droop_long --samples 0 \
 		--corner tt -j $(JOBS) --out build/long
 	$(PYTHON) doc/plots/intervals.py build/long
+
+# the internal timer over 0, 27 and 70 C and 2.7 to 3.6 V at tt, and doc/plots/oscillator.png
+OSC_POINTS := t0_v27,t0_v30,t0_v33,t0_v36,t27_v27,t27_v30,t27_v33,t27_v36,t70_v27,t70_v30,t70_v33,t70_v36
+osc: deps
+	signoff sim sweeps/osc.toml osc --corner $(OSC_POINTS) --samples 0 -j $(JOBS) --out build/osc
+	$(PYTHON) doc/plots/oscillator.py build/osc
 
 # spread of VOUT at code 32 and the trim's reach in sigmas, 30 samples of the tc bench a corner
 reach: deps

@@ -2,11 +2,13 @@ LITHE voltage reference
 =======================
 
 LITHE is a 1.200 V reference for the patch ADC of a wearable ECG chip, in IHP SG13G2. A
-bandgap core runs for 4 ms of every 33 ms, its output is sampled through a guarded
+bandgap core runs for 4 ms of every 33 ms (by default), its output is sampled through a guarded
 sample-and-hold onto a 40 pF MIM capacitor, and a two-stage Miller buffer drives the held
 voltage onto VOUT. Between refreshes the core is off, so the IP draws about 3 uA on average
 from a 2.7 to 3.6 V cell over 0 to 70 C. A sequencer on the 1.2 V always-on rail runs the
-refresh from a 1 kHz clock and gives the test engineer a trim mode and a hold screen.
+refresh from the chip's 1 kHz clock or from a relaxation oscillator of its own, every 33
+cycles or, for less current, every 66, 132 or 264, and gives the test engineer a trim mode
+and a hold screen.
 
 During the hold a guard buffer copies HOLD onto the node between the two sampling switches
 and onto their n-wells, so the inner switch sees almost no voltage across its channel or its
@@ -27,9 +29,11 @@ Block diagram
    VDDL (1.2 V) domain                       VDD (2.7 to 3.6 V) domain
 
    CLK ──┐                              ┌───────────────┐ VBG   Rs 6 MOhm   VBGF
-   EN  ──┤  lithe_seq      13 lines     │ lithe_bandgap ├──────/\/\/\───────┐
-   TM  ──┤  rtl/lithe_seq.sv  ──▶ 13 ×  └───────▲───────┘                   │ S1
-   TRIM ─┘  complementary       lithe_ls        │ IB_BG          GUARD ──G──┤ MID
+   EN  ──┤  lithe_seq      14 lines     │ lithe_bandgap ├──────/\/\/\───────┐
+   TM  ──┤  rtl/lithe_seq.sv  ──▶ 14 ×  └───────▲───────┘                   │ S1
+   TRIM ─┤  complementary       lithe_ls        │ IB_BG          GUARD ──G──┤ MID
+  CKSEL ─┤       ▲                              │                           │
+   RI  ──┘       └── OSC ── lithe_osc ◀── IB_OSC┤ (OSCEN)                   │
                                          ┌──────┴──────┐                    │ S2
                                          │ lithe_bias  │        HOLD ───────┴── Ch 40 pF
                                          └──┬───────┬──┘          │
@@ -48,7 +52,11 @@ Pin       Direction Level          Function
 VDD       supply    2.7 to 3.6 V   cell supply
 VSS       ground    0 V            ground and substrate
 VDDL      supply    1.2 V ±10 %    always-on logic rail
-CLK       input     VDDL           1 kHz refresh clock, 50 % duty
+CLK       input     VDDL           1 kHz refresh clock, 50 % duty, used while CKSEL is low;
+                                   it must run three cycles after CKSEL rises, and may stop
+                                   then
+CKSEL     input     VDDL           low: CLK times the refresh; high: the internal timer
+RI[1:0]   input     VDDL           refresh interval: 00 33 cycles, 01 66, 10 132, 11 264
 EN        input     VDDL           high enables; low powers the IP down and resets the
                                    sequencer
 TM[1:0]   input     VDDL           test mode
@@ -96,8 +104,9 @@ and almost all of it comes from the npn13G2 units (doc/design_notes.rst).
 Refresh sequence and test modes
 -------------------------------
 
-All events are on CLK edges. One refresh period is 33 cycles, and S2 stays open for 32 of
-them. S1 and G are never closed together or switched on the same edge, and S2 closes only
+All events are on edges of the selected clock, CLK or the internal timer. One refresh period
+is 33 cycles, or 66, 132 or 264 as RI selects, and S2 stays open for all but one of them. S1
+and G are never closed together or switched on the same edge, and S2 closes only
 after S1 has been closed for half a cycle.
 
 ===== ======= ==============================================================
@@ -115,13 +124,14 @@ Cycle Edge    Event
 ===== ==================================================================================
 TM    Mode
 ===== ==================================================================================
-00    Normal refresh every 33 cycles, ATEST open.
+00    Normal refresh every 33, 66, 132 or 264 cycles, ATEST open.
 01    Trim. A refresh starts at once and stays with the core on and S1 and S2 closed, so
       HOLD and VOUT follow the core, and ATEST carries VBG. Leaving TM=01 continues from
       cycle 3.
 10    Hold screen. A refresh starts at once, precharges ATEST from VBG, and then GUARD, the
       held voltage, takes ATEST over. Refresh is then inhibited for 256 cycles, so the hold
-      lasts 256 ms. Leaving TM=10 opens ATEST at the next refresh.
+      lasts 256 cycles in every interval. Leaving TM=10 starts a refresh at once, which
+      opens ATEST.
 11    Reserved, behaves as 00.
 ===== ==================================================================================
 
@@ -129,7 +139,64 @@ TM passes a two-stage synchroniser and is taken only when two successive samples
 four rising edges after it changes. A refresh that has not reached cycle 2 runs on in the
 normal order whatever TM does. EN low resets the sequencer at once into START, with S1 and S2
 closed so that HOLD follows the core from the moment EN rises; START ends three cycles after
-EN has passed its own two-stage synchroniser, and S2 first opens 4 to 5 ms after EN.
+EN has passed its own two-stage synchroniser, and S2 first opens about 6.5 cycles after EN.
+
+The sequencer's clock comes from a glitch-free switch. Each source has two enable flops on its
+own falling edge, and a source is enabled only while both flops of the other are empty, so the
+switch passes only whole pulses, and no phase of the sequencer's clock is shorter than the same
+phase of its sources. A switch leaves the clock low for 1 to 4 ms (logic bench). If the old
+clock stops before it is released, a counter clears it after four periods of the new one.
+CKSEL high enables the oscillator, which runs until it has been released. RI passes a
+synchroniser as TM does and is taken at the start of each refresh, so a hold has one length.
+
+Internal timer and long hold
+----------------------------
+
+The internal timer lithe_osc is a relaxation oscillator on the cell supply, biased by an
+eighth of a lithe_bias unit (13 nA at tt). Two 7.6 pF cap_cmim ramps are charged in turn by a
+twelfth of that current and compared with the drop of the same current across an rppd
+resistor eight times the bias's own, so the period follows R C alone. A regenerative stage on
+VDDL gives the sequencer edges of about 1 ns. It runs only while CKSEL is high (or until the
+switch has released it), and with CKSEL low it draws under 1 nA. The bias's leg for it costs
+25 nA at all times.
+
+The kit's rppd and cap_cmim corners move together by 10 % each, so the untrimmed frequency
+spreads by about 20 % either way, more than the 10 % that a trim-free design could aim for.
+Runs of ``signoff sim signoff/lithe.toml osc`` on the schematic give:
+
+========================= ======= ========= ========
+Figure                    tt      slow_cold fast_hot
+========================= ======= ========= ========
+Frequency (kHz)           0.971   0.800     1.201
+First edge after enable   0.49 ms 0.63 ms   0.36 ms
+Current from VDD (nA)     32.3    26.3      42.0
+Current from VDDL (nA)    1.7     0.8       3.0
+Duty (%)                  50.0    50.0      50.0
+========================= ======= ========= ========
+
+Ten mismatch samples at tt lie 0.5 to 6.5 % from 1 kHz. Over 0 to 70 C and 2.7 to 3.6 V at tt
+the frequency moves by +1.8 % and -0.8 % (``make osc``, plotted below). A hold is counted in
+cycles of the timer, so on the timer every interval lasts 0.83 to 1.25 times as long as on
+CLK. The production screen must run on CLK.
+
+RI lengthens the hold and cuts the core's share of the current. The table below comes from
+``make long`` (its runs are named in it). The droop is the worst deviation of HOLD over the
+hold at 70 C. The model and the droop benches agree, and the simulated droop stays far inside
+500 uV at 264 cycles, but the models carry almost no leakage. In silicon the droop budget
+allows 100 fA into HOLD, which over 263 ms gives 660 uV and the pedestal allowance, beyond the
+500 uV of the specification. A part for the long hold must leak under 68 fA at 70 C on CLK
+(263 ms on 40 pF) and under 47 fA on the timer at its slowest (351 ms on the 36.6 pF of bcs
+cap_cmim). ``make screen HOLD=264`` (or ``HOLD=352`` for the timer) screens for it.
+
+.. include:: intervals.rst
+
+The specification's noise figure is judged at 33 cycles. At longer intervals more of the
+held noise and of the core's folded flicker falls in the 0.1 to 10 Hz band, and the model's
+estimate rises by about 4 uVrms. From 132 cycles on, the refresh rate (7.6 and 3.8 Hz) lies in
+that band too, so the droop's sawtooth is a tone at the refresh rate. With the simulated
+leakage the tone is a few uVrms or less, and at the 100 fA allowance it reaches 73 uVrms at 132
+cycles and 163 uVrms at 264, above the 40 uVrms of the noise row. Where the ADC's band matters,
+use 33 or 66 cycles, or screen parts for the leakage that the tone allows.
 
 Trim procedure
 --------------
@@ -187,6 +254,8 @@ the guard does not bootstrap, with whatever silicon adds. Two readings of ATEST 
 leakage), scaled to a 32 ms hold, and a 50 uV pedestal allowance is added, against the 500 uV
 droop limit. The pedestal row holds the drawn core to that allowance. ``make screen
 START=a.csv END=b.csv`` runs it on the tester's files and prints a pass or fail line a part.
+The screen runs with CKSEL low and CLK at 1 kHz, because on the timer the 256-cycle hold may end
+before the second reading. ``HOLD=264`` scales the leakage to the long hold in place of 32 ms.
 ATEST must read from 0.6 to 1.8 V, and any other reading stops the screen with no verdict.
 
 Plots
@@ -205,6 +274,17 @@ Each plot is made by its script in doc/plots from the run that its caption names
    The first refresh after START at tt (whole bench, extracted bandgap and hold cores): BG_EN,
    S1, S2 and G, and HOLD and VOUT against their value at cycle 0. The spikes on HOLD come at the
    switch edges.
+
+.. figure:: plots/oscillator.png
+
+   The internal timer's frequency against VDD at 0, 27 and 70 C, tt process and typical
+   passives (osc bench, schematic, make osc).
+
+.. figure:: plots/intervals.png
+
+   Cell current, droop at 70 C, and noise with the droop's tone against the refresh interval at
+   tt (make long: whole-circuit runs with the extracted cores, the model, and the droop benches
+   on the extracted hold core).
 
 .. figure:: plots/buffer_loop.png
 

@@ -794,6 +794,76 @@ What a new user meets (R35).
    it (doc/screen.rst). The datasheet's electrical table is written by doc/electrical.py from
    the sign-off reports (``make datasheet``).
 
+Internal timer and long hold
+----------------------------
+
+The oscillator's figures come from ``signoff sim signoff/lithe.toml osc`` at each corner and from
+hand-run copies of its deck, all on the schematic. The whole-circuit and droop figures name their
+runs.
+
+Comparator delay against the ramp.
+   The plan sized CA and CB for a comparator delay of 5 us. A starved comparator at a few nA
+   against a ramp of 0.12 mV/us takes about 70 us at tt, so CA and CB became 7.6 pF each (four
+   1.9 pF units) and tt runs at 0.971 kHz. slow_cold and fast_hot give 0.800 and 1.201 kHz
+   (20.0 and 20.1 % from 1 kHz), which is the spread of the kit's rppd and cap_cmim corners and
+   the reason that the 10 % aim is out of reach without a trim. With the maximum step halved
+   the three frequencies moved by at most 0.008 %, and with trap by at most 0.03 %.
+
+A pulse at enable.
+   The first comparator output charged faster than the gates of its 240 um2 nMOS mirror, so both
+   comparators set the latch before they had settled, and OSC gave a 21 us pulse 0.2 ms after
+   enable (hand deck at tt). A 150 fF cap_cmim from EN onto each mirror's diode node lifts it at
+   enable, and the first rising edge now comes at 0.49 ms with nothing before it.
+
+A slow start.
+   IB_OSC alone needed about 0.2 ms to pull the copies' common gate PB, with about 2400 um2 of
+   gate, down from VDD. A 1 pF cap_cmim from ENB onto PB steps it by 0.6 V at enable, and the
+   first edge comes 0.36 to 0.63 ms after enable over the corners.
+
+The oscillator's own operating point.
+   With the bias enabled at time zero and the oscillator's floating nodes, gmin stepping, source
+   stepping and the transient operating point all failed. Every node of the oscillator is now
+   clamped while it is disabled, and its bench enables the bias 10 us into the run.
+
+Edges jumped over by the time step.
+   At ngspice's default trtol a time step stepped over OSC's edge, and its 10 to 90 % time read
+   35 ns at tt. The bench runs with trtol=1 and gear, where every edge reads 0.73 ns. Under trap
+   one step of 4.6 ns still jumped one edge (3.75 ns), so the edge figure is the gear run's.
+
+Kick on the bias when the oscillator is switched.
+   The oscillator's leg in lithe_bias has a cascode bias of its own, as the core's has, and
+   while the oscillator runs IB_GD shows no ripple that the solver resolves. Switching OSCEN
+   still moves IB_GD by 1.4 to 3.1 % for about 2 us, through the leg's drain stepping 0.17 V
+   onto NBIAS. That happens only when CKSEL changes. The cascode bias costs 25 nA at all times,
+   and with it the whole circuit at tt on CLK draws 2.911 uA (2.884 uA before).
+
+The idle oscillator broke the static decks' operating point.
+   With lithe_osc in lithe_analog, disabled, the trim search's operating point failed in every
+   method (tt, at the bandgap's npn13G2), although it converged by dynamic gmin stepping with a
+   1 GOhm resistor in the oscillator's place. Shunts of 1 pS on the oscillator's own nodes did
+   not help, and 1 pS on every node of the deck (rshunt) did. The static decks (the trim search
+   and the timer's period) run with that shunt, and VOUT at code 32 moved by 50 uV, mostly from
+   the bias's new leg.
+
+Every whole-circuit run spent a minute failing to find its operating point.
+   Before EN the level shifters' inputs are all low, and gmin and source stepping failed after
+   about a minute before the transient operating point succeeded (1 to 2 minutes of each 6 to
+   15 minute run in CI). The runs now take the transient operating point at once. The whole
+   bench at tt gave the same figures before and after (2.8844 uA, 0.0103 mV, 0.9738 mV) and its
+   operating point took 6 s in place of 60.
+
+START two cycles later.
+   The clock switch enables the selected source at its second falling edge after EN, so S2
+   first opens 6.5 ms after EN at tt where it opened at 4.5 ms, and every refresh comes 2 ms
+   later (seqtest at tt). The tm10 bench's entries at cycles 0 to 2 moved by the same, and the
+   whole bench runs 77 ms.
+
+The long hold's droop converges.
+   The droop_long bench runs the droop deck over 352 ms with its three integrations. At tt,
+   70 C it gave 6.48 uV over 264 ms and 9.05 uV over 352 ms, and the half step and trap moved
+   them by 0.0002 and 0.06 uV (signoff sim droop_long at tt). The model gave -6.39 uV at the end
+   of the 264 ms hold against -6.48 uV from the bench.
+
 Sequencer
 ---------
 
@@ -812,6 +882,14 @@ Icarus limits in the logic bench.
    is modelled as the inputs leaving X at 1 us. Comparisons sit 0.5 ns off the stimulus grid to
    avoid races.
 
+Half a period is not every phase of the timer.
+   No pulse of SEQCLK shorter than half a period should reach the flops, but at 45 % duty the
+   timer's own high phase (362.9 us at 1.24 kHz in the bench's model of it) is shorter than half
+   the shorter period (403 us). The logic bench therefore asserts that no phase of SEQCLK is
+   shorter than the same phase of the sources in use. Over 8 seeds and 7143 switches the
+   shortest were exactly the timer's own phases (high 362.9 us, low 443.5 us), and the gap
+   during a switch lay between 1.00 and 3.72 ms (signoff sim logic).
+
 A FATAL line read as a crash.
    signoff read the bench's $fatal line as a crash and dropped its figures. benches/logic.py
    leaves that report out of what it echoes and still checks the exit status against the
@@ -829,6 +907,18 @@ A slow route at the core edge.
    between the CLK pin and a via stack of the power ring, because the stock margin leaves 1 um
    between the edge pins and the ring. CORE_MARGIN of 25 um routes the same netlist in three
    iterations.
+
+Switch flops at the edge of setup.
+   The constraints gave every asynchronous pin half a CLK period of input delay, and the
+   switch's falling-edge flops take CKSEL and EN on that very edge, which left 0.23 ns of setup
+   and 0.35 ns of recovery at slow and made the flow buffer CLK. The pins' input delay is now a
+   quarter of CLK's period and half of OSC's high phase, since they only reach the synchronisers.
+
+The timer's side of the clock gate went untimed.
+   Synthesis folded both gates of the switch into one AND-OR cell, and OpenSTA inferred a
+   clock-gating check on the CLK side only. The two gated clocks are kept as nets of their own,
+   which leaves a NAND2 a source, and both gating checks now hold (0.26 and 0.35 ns at fast,
+   0.67 and 0.81 ns at slow, on the routed design).
 
 Coarse times at a 1 ms period.
    OpenSTA keeps times in single precision, so path times near 0.5 and 1 ms move in steps of

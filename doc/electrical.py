@@ -118,6 +118,28 @@ def rows(ip, hold, core):
         spread(ip, "whole", "iavg_ua", digits=2), "uA", "4.5 at tt", whole)
     add("Output step at a refresh, peak", spread(ip, "whole", "step_mv", digits=3), "mV", "2",
         whole)
+    timer = f"whole_osc, {ip.netlists('whole_osc', 'tt')}"
+    add("On the internal timer: output voltage error, two refreshes",
+        spread(ip, "whole_osc", "vout_error_mv", digits=2), "mV", "3 at tt, 12 (the project's own)",
+        timer)
+    add("On the internal timer: average supply current from VDD, oscillator included",
+        spread(ip, "whole_osc", "iavg_ua", digits=2), "uA", "4.5 at tt (the project's own)", timer)
+    add("On the internal timer: output step at a refresh, peak",
+        spread(ip, "whole_osc", "step_mv", digits=3), "mV", "2 (the project's own)", timer)
+    osc = f"osc, {ip.netlists('osc', 'tt')}"
+    add("Internal timer frequency, untrimmed", spread(ip, "osc", "freq_khz", digits=3), "kHz",
+        "0.75 to 1.25 (the project's own)", osc)
+    values, count = sampled(ip, "osc", "freq_error_pct", "tt")
+    add(f"Its error from 1 kHz, {count} mismatch samples at tt", values, "%",
+        "25 (the project's own)", osc)
+    add("Internal timer current from VDD, and from VDDL",
+        pairs(ip, "osc", "current_na", "vddl_current_na"), "nA", "100 at tt (the project's own)",
+        osc)
+    add("Internal timer start from its enable to the first edge",
+        spread(ip, "osc", "start_ms", digits=2), "ms", "1 (the project's own)", osc)
+    add("Internal timer duty cycle, and its slower edge",
+        pairs(ip, "osc", "duty_pct", "edge_ns", digits=2), "% and ns",
+        "edge 2.5 (the project's own)", osc)
     tc = f"tc, {ip.netlists('tc', 'tt')}"
     add("Box TC over 0 to 70 C after one trim at 27 C", spread(ip, "tc", "tc_ppm"), "ppm/C",
         "100 (40 at tt, stretch)", tc)
@@ -128,6 +150,10 @@ def rows(ip, hold, core):
     values, count = sampled(ip, "droop", "droop_uv", "tt_temp_70")
     add(f"The same, {count} mismatch samples at tt", values, "uV", "500",
         f"droop, {ip.netlists('droop', 'tt_temp_70')}")
+    long_source = f"droop_long, {ip.netlists('droop_long', 'tt_temp_70')}"
+    add("Droop over a 264 ms hold (264 cycles on CLK), and over 352 ms (on the timer at "
+        "0.75 kHz), 70 C", pairs(ip, "droop_long", "droop_uv", "droop_timer_uv", "_temp_70"),
+        "uV", "500 (the project's own)", long_source)
     add("Pedestal, over the 2 ms after S2 opens, averaged over 1 us, 70 C",
         spread(hold, "droop", "pedestal_uv", "_temp_70"), "uV", "50 (the project's own)",
         droop_source)
@@ -142,6 +168,9 @@ def rows(ip, hold, core):
     add("The same over a 224 ms hold at 27 C, model and extracted",
         pairs(ip, "model", "model_held_end_long_uv", "extracted_held_end_long_uv"), "uV",
         "agreement within 30 % or 2 uV (the project's own)", model)
+    add("The same over a 264 ms hold at 70 C, model and extracted",
+        pairs(ip, "model", "model_held_end_264_uv", "extracted_held_end_264_uv"), "uV",
+        "agreement within 30 % or 20 uV (the project's own)", model)
     add("Leakage into HOLD at 70 C, and at 27 C",
         pairs(ip, "model", "leakage_fa", "leakage_27c_fa", digits=2), "fA", "", model)
     supply = f"supply, {ip.netlists('supply', 'tt')}"
@@ -151,6 +180,9 @@ def rows(ip, hold, core):
         "uV", "", supply)
     add("Output noise, 0.1 to 10 Hz, estimate", spread(ip, "model", "noise_uvrms"), "uVrms",
         "40", "model, from .noise and kT/C with aliasing")
+    add("The same at 264 cycles, and the droop's tone there with 100 fA of leakage",
+        pairs(ip, "model", "noise_264_uvrms", "tone_allowance_264_uv"), "uVrms",
+        "40 applies at 33 cycles", "model, estimate")
     add("Settling from EN to within 1 mV of the final value",
         spread(ip, "startup", "settle_ms", digits=2), "ms", "5",
         f"startup, {ip.netlists('startup', 'tt')}")

@@ -45,7 +45,10 @@ class Corner:
         # signoff keeps the command's output in its log as it runs, so progress shows there
         sys.stdout.reconfigure(line_buffering=True)
         self.folder.mkdir(parents=True, exist_ok=True)
-        init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+        # With the sequencer's code models in a deck, ngspice cuts trtol to 1, and every edge
+        # of the internal timer then cost 200 to 350 time points of the whole circuit (35 to
+        # 40 minutes a run). The analog default of 7 is kept, as the other decks have it.
+        init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set xtrtol=7"]
         init += [f"osdi {KIT / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
         (self.folder / ".spiceinit").write_text("\n".join(init) + "\n")
 

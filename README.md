@@ -2,15 +2,16 @@
 
 LITHE is the 1.2 V voltage reference IP of a wearable ECG patch chip, in IHP SG13G2: a
 duty-cycled bandgap core, a guarded sample-and-hold onto 40 pF and a Miller output buffer,
-run by a sequencer on the 1.2 V always-on rail. doc/datasheet.rst is the integrator's
+run by a sequencer on the 1.2 V always-on rail from the chip's 1 kHz clock or from a relaxation
+oscillator of its own, with a refresh every 33, 66, 132 or 264 cycles. doc/datasheet.rst is the integrator's
 datasheet, with the block diagram, the electrical table and the integration notes.
 
 This repository holds the design and its checks. Every analog block is a hand-written
 transistor circuit in spice/, and the sequencer's RTL acts on it in ngspice through d_cosim as
 a Verilator library. The hold core lithe_hold and the bandgap core lithe_bandgap are drawn from
 the kit's device generators (layout/), and every bench that holds them simulates their
-extracted netlists, while the guard and output buffers, the bias, the test mux and the level
-shifters are simulated from their schematics. A Python model of noise and droop is checked
+extracted netlists, while the guard and output buffers, the bias, the test mux, the level
+shifters and the oscillator are simulated from their schematics. A Python model of noise and droop is checked
 against the transistors, the sequencer has a self-checking bench and goes through the kit's
 OpenROAD flow, and a production droop screen reads the hold on the tester.
 
@@ -26,7 +27,9 @@ and its leakage is what the production screen measures.
 | VDD | supply | 2.7 to 3.6 V | cell supply |
 | VSS | ground | 0 V | ground and substrate |
 | VDDL | supply | 1.2 V ±10 % | always-on logic rail |
-| CLK | input | VDDL | 1 kHz refresh clock, 50 % duty |
+| CLK | input | VDDL | 1 kHz refresh clock, 50 % duty, used while CKSEL is low; it may stop once it has run three cycles after CKSEL rises |
+| CKSEL | input | VDDL | low: CLK times the refresh; high: the internal timer (0.80 to 1.20 kHz over the corners) |
+| RI[1:0] | input | VDDL | refresh interval: 00 33 cycles, 01 66, 10 132, 11 264 |
 | EN | input | VDDL | high enables; low powers the IP down and resets the sequencer |
 | TM[1:0] | input | VDDL | test mode, see below |
 | TRIM[5:0] | input | VDDL | static trim code, 32 is the middle, about 2.4 mV a step |
@@ -35,8 +38,9 @@ and its leakage is what the production screen measures.
 
 ## Refresh sequence
 
-All events are on CLK edges. One refresh period is 33 cycles, and S2 stays open for 32 of
-them.
+All events are on edges of the selected clock, CLK or the internal timer. One refresh period
+is 33 cycles by default, or 66, 132 or 264 as RI selects, and S2 stays open for all but one
+of them. The refresh itself (cycles 0 to 4) is the same in every interval.
 
 | Cycle | Edge | Event |
 |---|---|---|
@@ -50,13 +54,17 @@ them.
 
 | TM | Mode |
 |---|---|
-| 00 | normal refresh every 33 cycles |
+| 00 | normal refresh every 33, 66, 132 or 264 cycles (RI) |
 | 01 | trim: core on, S1 and S2 closed, G open, VBG on ATEST |
-| 10 | hold screen: refresh inhibited for 256 cycles, GUARD (the held voltage) on ATEST after a precharge from VBG |
+| 10 | hold screen: refresh inhibited for 256 cycles in every interval, GUARD (the held voltage) on ATEST after a precharge from VBG; leaving it refreshes at once |
 | 11 | reserved, behaves as 00 |
 
 EN low resets the sequencer into START (S1 and S2 closed), which lasts until three cycles
-after EN has passed a two-stage synchroniser.
+after EN has passed a two-stage synchroniser. The sequencer's clock comes from a glitch-free
+switch: the selected source is enabled at its second falling edge, the old one released at
+its own, and no phase of the sequencer's clock is shorter than the same phase of its sources.
+So S2 first opens about 6.5 cycles after EN. RI and TM pass synchronisers, and RI is taken at
+the start of each refresh. The production screen runs on CLK (doc/screen.rst).
 
 ## Corners
 
@@ -95,7 +103,12 @@ doc/electrical.rst, the datasheet's electrical table, is written from these runs
 | phase_margin, bandgap_pm, guard_pm (pm, bgloop, guardloop) | met | met | met |
 | bandgap_start, bias_start (bgstart, biasstart) | met | met | met |
 | tm10_hold_shift, the project's own (tm10) | met | met | met |
-| noise, model_droop, model_droop_long (model) | met | met | met |
+| noise, model_droop, model_droop_long, model_droop_264, the last the project's own (model) | met | met | met |
+| droop_long, droop_long_timer, the project's own (droop_long, extracted core) | met | met | met |
+| osc_frequency, osc_start, osc_edge, the project's own (osc) | met | met | met |
+| osc_current, osc_frequency_mismatch with ten samples, the project's own (osc) | met | | |
+| timer_function, timer_refresh_step, the project's own (whole_osc) | met | met | met |
+| timer_function_typ, timer_supply_current, the project's own (whole_osc) | met | | |
 | logic_bench, logic_reset, flow_slack, flow_route (logic, flow) | met | | |
 
 The droop, supply, whole, startup and tm10 benches put node 0 at the held level, because a
@@ -112,15 +125,19 @@ benches that hold it.
 
 | Bench | File | What it runs and measures | Rows |
 |---|---|---|---|
-| whole | benches/whole.py | trim search, then 75 ms of the whole circuit and sequencer from EN: output error, refresh step, supply current | function_typ, function, supply_current, refresh_step |
+| whole | benches/whole.py | trim search, then 77 ms of the whole circuit and sequencer from EN on CLK: output error, refresh step, supply current | function_typ, function, supply_current, refresh_step |
+| whole_osc | benches/whole.py --timer | the same on the internal timer with CLK held low, over START and two refreshes of the timer | timer_function_typ, timer_function, timer_supply_current, timer_refresh_step |
+| whole_66, whole_132, whole_264 | benches/whole.py --interval | the same on CLK at the longer intervals, at tt (make long) | none |
+| osc | benches/osc.sp | the bias and the oscillator from enable: frequency, start, edges, duty, current | osc_frequency, osc_current, osc_start, osc_edge, osc_frequency_mismatch |
 | startup | benches/startup.py | the whole circuit from EN at two phases against CLK: settling | settle |
 | tm10 | benches/tm10.py | TM=10 entered mid-hold, from TM=01 and in cycles 0 to 2: HOLD shift | tm10_hold_shift |
 | droop | benches/droop.sp, held.py | the hold core with its drivers over a 32 ms hold at 70 C: droop and pedestal of HOLD averaged over 1 us, and the spike at S2's opening apart | droop, droop_stretch, droop_mismatch, pedestal |
+| droop_long | benches/droop_long.py | the droop bench over 352 ms at 70 C, judged over 264 ms (the longest hold on CLK) and 352 ms (on the timer at 0.75 kHz) | droop_long, droop_long_timer |
 | supply | benches/supply.sp | the same circuit with a 0.3 V step of VDD during the hold: HOLD shift | supply_hold_shift |
 | tc | benches/tc.sp | core, hold and buffer in the TM=01 state over 0 to 70 C after a trim at 27 C | tc, tc_mismatch, tc_stretch |
 | pm, bgloop, guardloop | benches/pm.sp, bgloop.sp, guardloop.sp | loop gain of the buffer, the core and the guard | phase_margin, bandgap_pm, guard_pm |
 | bgstart, biasstart | benches/bgstart.sp, biasstart.sp | start-up of the core and of the bias | bandgap_start, bias_start |
-| model | benches/model.py | noise from .noise, and HOLD at the end of a hold from runs of lithe_hold alone, against the droop bench at 32 ms and 70 C and at 224 ms and 27 C | noise, model_droop, model_droop_long |
+| model | benches/model.py | noise from .noise at each interval, and HOLD at the end of a hold from runs of lithe_hold alone, against the droop bench at 32 ms and 70 C, 224 ms and 27 C, and 264 ms and 70 C | noise, model_droop, model_droop_long, model_droop_264 |
 | logic | benches/logic.py | the sequencer's self-checking bench and reset test in Icarus | logic_bench, logic_reset |
 | flow | benches/flow.py | the sequencer through the kit's OpenROAD flow | flow_slack, flow_route |
 | coretc, corenoise, seqtest | benches/*.sp | design runs of the core and of the sequencer through the level shifters | none |
@@ -153,7 +170,10 @@ runs their own sign-off (DRC, LVS, the LEF check, and the droop and pedestal row
 row on the extracted netlists) and prints their figures. `make abut` checks each core's
 margin inside its outline and runs the kit's DRC on copies of it abutted on every side, and
 `make pictures` plots both cores into doc. `make model` runs the model at every corner and
-prints its terms beside the whole bench's figures. `make screen START=a.csv END=b.csv` runs the
+prints its terms beside the whole bench's figures. `make long` runs the whole circuit at tt at
+every interval with the model and both droop benches, and writes doc/intervals.rst and
+doc/plots/intervals.png. `make osc` runs the oscillator over 0 to 70 C and 2.7 to 3.6 V at tt and
+plots doc/plots/oscillator.png. `make screen START=a.csv END=b.csv [HOLD=264]` runs the
 production droop screen (doc/screen.rst). `make datasheet` writes doc/electrical.rst from the
 reports of `make signoff` or CI. `make corners` and `make crossings` run the longer sweeps and
 write doc/corners.rst, `make reach` prints the trim's reach in sigmas from 30 mismatch samples
@@ -163,7 +183,7 @@ the sweeps and the model run at once (3 by default).
 
 ## Layout of the repository
 
-- spice/: one block a file, hand-written SPICE subcircuits with the reason for each size.
+- spice/: one block a file (lithe_osc.sp is the refresh timer), hand-written SPICE subcircuits with the reason for each size.
   Every MOS carries junction areas of W x 0.34 um and perimeters of 2 (W + 0.34 um).
 - rtl/: the sequencer (lithe_seq.sv) and its d_cosim wrapper.
 - layout/: the Magic scripts that draw lithe_hold and lithe_bandgap, their run script
@@ -178,11 +198,11 @@ the sweeps and the model run at once (3 by default).
 - flow/: the sequencer's run through the kit's OpenROAD flow.
 - signoff/: lithe.toml, lithe_hold.toml and lithe_bandgap.toml (benches and cells), their
   locked limits files, and pending.
-- sweeps/: the configurations of make corners and make crossings, the writer of
+- sweeps/: the configurations of make corners, make crossings and make osc, the writer of
   doc/corners.rst, and the trim-reach and spread tables of make reach and make spread.
 - tests/: the sequencer's Icarus benches, the Python tests, the screen's test files
   (tests/cases), the planted faults, and the test-wire runs over both drawn cores
   (tests/wires).
 - doc/: datasheet.rst with its electrical table (electrical.rst, written by electrical.py) and
   its plots (doc/plots, each with its script), design_review.rst, design_notes.rst,
-  plan_change.rst, corners.rst, screen.rst and the pictures of the drawn cores.
+  plan_change.rst and plan_timer.rst (the plans' changes), intervals.rst, corners.rst, screen.rst and the pictures of the drawn cores.
