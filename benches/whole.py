@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """whole: trim at 27 C in the TM=01 state, then the whole circuit from EN through START and two
-refreshes, on CLK or (--timer) on the internal timer, at an interval of 33 cycles or
-(--interval) 66, 132 or 264."""
+refreshes (or --refreshes 1), on CLK or (--timer) on the internal timer, at an interval of 33
+cycles or (--interval) 66, 132 or 264."""
 import argparse
 import sys
 
@@ -11,10 +11,9 @@ TARGET = 1.2
 ENABLE = 0.3e-3
 CLK_PERIOD = 1e-3
 INTERVALS = {33: 0, 66: 1, 132: 2, 264: 3}
-# The run covers START and two refreshes of the interval, 77 ms at 33 cycles of CLK. START
-# ends with S2 opening about 6.5 cycles after EN. A refresh is judged over 5 cycles from its
-# cycle 0, and VOUT is read again 4 cycles after cycle 0, where S2 has opened and BG_EN has
-# fallen.
+# The run covers START and the refreshes, 77 ms for two at 33 cycles of CLK. START ends with S2
+# opening about 6.5 cycles after EN. A refresh is judged over 5 cycles from its cycle 0, and
+# VOUT is read again 4 cycles after cycle 0, where S2 has opened and BG_EN has fallen.
 EXTRA_CYCLES = 11
 REFRESH_CYCLES = 5
 HELD_CYCLES = 4
@@ -24,12 +23,13 @@ def main(arguments):
     parser = argparse.ArgumentParser()
     parser.add_argument("--timer", action="store_true")
     parser.add_argument("--interval", type=int, choices=sorted(INTERVALS), default=33)
+    parser.add_argument("--refreshes", type=int, choices=(1, 2), default=2)
     options = parser.parse_args(arguments)
 
     corner = sim.Corner()
     code = stimulus.trimmed(corner)
     cycle = stimulus.timer_period(corner, code) if options.timer else CLK_PERIOD
-    stop = (2 * options.interval + EXTRA_CYCLES) * cycle
+    stop = (options.refreshes * options.interval + EXTRA_CYCLES) * cycle
     name = "whole_timer" if options.timer else "whole"
     source = "the internal timer" if options.timer else "CLK"
     wave = stimulus.simulate(corner, name, f"whole circuit from EN on {source}, "
@@ -40,16 +40,23 @@ def main(arguments):
     half = corner.vdd / 2
     starts = measure.rising_edges(time, wave["bgen"], half)
     stimulus.print_events(wave, half, starts)
-    if len(starts) < 3:
-        raise measure.MeasureError(f"expected START and two refreshes, saw {len(starts)} BG_EN pulses")
-    first, second = starts[1], starts[2]
+    if len(starts) < options.refreshes + 1:
+        raise measure.MeasureError(f"expected START and {options.refreshes} refreshes, saw "
+                                   f"{len(starts)} BG_EN pulses")
+    refreshes = starts[1:options.refreshes + 1]
+    # The current is the mean over one whole period: from cycle 0 to cycle 0 with two
+    # refreshes, and with one from START's cycle 4, where BG_EN falls, to the refresh's.
+    if options.refreshes == 2:
+        first, second = refreshes
+    else:
+        first, second = measure.falling_edges(time, wave["bgen"], half)[:2]
     period = second - first
     if abs(period / (options.interval * cycle) - 1) > 0.02:
         raise measure.MeasureError(f"the refresh period is {period * 1e3:.3f} ms, not "
                                    f"{options.interval} cycles of {cycle * 1e3:.4f} ms")
     window = REFRESH_CYCLES * cycle
     start_end = measure.falling_edges(time, wave["s2"], half)[0]
-    for number, start in enumerate((first, second), 1):
+    for number, start in enumerate(refreshes, 1):
         before = measure.value_at(time, wave["vout"], start)
         after = measure.value_at(time, wave["vout"], start + HELD_CYCLES * cycle)
         step = measure.refresh_step(time, wave["vout"], [start], window)
@@ -58,11 +65,11 @@ def main(arguments):
 
     current = measure.mean_between(time, -wave["ivdd"], first, second)
     print(f"window_start_ms = {first * 1e3:.4f}")
-    print(f"cycle0_first_refresh_ms = {first * 1e3:.4f}")
+    print(f"cycle0_first_refresh_ms = {refreshes[0] * 1e3:.4f}")
     print(f"window_stop_ms = {second * 1e3:.4f}")
     print(f"refresh_period_ms = {period * 1e3:.4f}")
     print(f"iavg_ua = {current * 1e6:.4f}")
-    print(f"step_mv = {measure.refresh_step(time, wave['vout'], [first, second], window) * 1e3:.4f}")
+    print(f"step_mv = {measure.refresh_step(time, wave['vout'], refreshes, window) * 1e3:.4f}")
     print(f"vout_error_mv = {measure.output_error(time, wave['vout'], start_end, TARGET) * 1e3:.4f}")
     print(f"vout_end_v = {wave['vout'][-1]:.6f}")
 

@@ -852,6 +852,16 @@ Every whole-circuit run spent a minute failing to find its operating point.
    bench at tt gave the same figures before and after (2.8844 uA, 0.0103 mV, 0.9738 mV) and its
    operating point took 6 s in place of 60.
 
+The whole circuit on the timer was slow.
+   With the sequencer's code models in a deck ngspice cuts trtol to 1, and then every edge of
+   the internal timer cost the whole circuit 200 to 350 time points at about 28 ms each, so a
+   run over START and two refreshes at tt passed the bench's 20 minutes. Keeping trtol at the
+   analog default of 7 (ngspice's xtrtol) cut a 5 ms run from 5583 to 2228 time points, and the
+   whole bench on CLK at tt gave the same figures (2.9108 uA, 0.0104 against 0.0103 mV, and
+   0.9737 mV). The timer's two-refresh run still took about 17 minutes at tt (13 s a ms), so
+   whole_osc runs START and one refresh, with the current taken over one whole period from
+   START's BG_EN fall to the refresh's, and the step of that one refresh.
+
 START two cycles later.
    The clock switch enables the selected source at its second falling edge after EN, so S2
    first opens 6.5 ms after EN at tt where it opened at 4.5 ms, and every refresh comes 2 ms

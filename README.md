@@ -126,8 +126,8 @@ benches that hold it.
 | Bench | File | What it runs and measures | Rows |
 |---|---|---|---|
 | whole | benches/whole.py | trim search, then 77 ms of the whole circuit and sequencer from EN on CLK: output error, refresh step, supply current | function_typ, function, supply_current, refresh_step |
-| whole_osc | benches/whole.py --timer | the same on the internal timer with CLK held low, over START and two refreshes of the timer | timer_function_typ, timer_function, timer_supply_current, timer_refresh_step |
-| whole_66, whole_132, whole_264 | benches/whole.py --interval | the same on CLK at the longer intervals, at tt (make long) | none |
+| whole_osc | benches/whole.py --timer --refreshes 1 | the same on the internal timer with CLK held low, over START and one refresh, the current over one whole period | timer_function_typ, timer_function, timer_supply_current, timer_refresh_step |
+| whole_66, whole_132, whole_264 | benches/whole.py --interval N --refreshes 1 | the same on CLK at the longer intervals over START and one refresh, at tt (make long) | none |
 | osc | benches/osc.sp | the bias and the oscillator from enable: frequency, start, edges, duty, current | osc_frequency, osc_current, osc_start, osc_edge, osc_frequency_mismatch |
 | startup | benches/startup.py | the whole circuit from EN at two phases against CLK: settling | settle |
 | tm10 | benches/tm10.py | TM=10 entered mid-hold, from TM=01 and in cycles 0 to 2: HOLD shift | tm10_hold_shift |
