@@ -11,9 +11,12 @@ TARGET = 1.2
 ENABLE = 0.3e-3
 CLK_PERIOD = 1e-3
 INTERVALS = {33: 0, 66: 1, 132: 2, 264: 3}
-# The run covers START and the refreshes, 77 ms for two at 33 cycles of CLK. START ends with S2
-# opening about 6.5 cycles after EN. A refresh is judged over 5 cycles from its cycle 0, and
-# VOUT is read again 4 cycles after cycle 0, where S2 has opened and BG_EN has fallen.
+# START ends with S2 opening about 6.5 cycles after EN, and its hold lasts to cycle 32 whatever
+# RI says, since RI is taken at each refresh's cycle 0. The first refresh therefore comes
+# about 36.5 cycles after EN, the second one interval later, and the run ends 5 cycles after
+# the last, 77 ms for two at 33 cycles of CLK. A refresh is judged over 5 cycles from its cycle
+# 0, and VOUT is read again 4 cycles after cycle 0, where S2 has opened and BG_EN has fallen.
+FIRST_REFRESH_CYCLES = 33
 EXTRA_CYCLES = 11
 REFRESH_CYCLES = 5
 HELD_CYCLES = 4
@@ -25,11 +28,14 @@ def main(arguments):
     parser.add_argument("--interval", type=int, choices=sorted(INTERVALS), default=33)
     parser.add_argument("--refreshes", type=int, choices=(1, 2), default=2)
     options = parser.parse_args(arguments)
+    if options.refreshes == 1 and options.interval != 33:
+        parser.error("one refresh covers only the 33-cycle hold that follows START")
 
     corner = sim.Corner()
     code = stimulus.trimmed(corner)
     cycle = stimulus.timer_period(corner, code) if options.timer else CLK_PERIOD
-    stop = (options.refreshes * options.interval + EXTRA_CYCLES) * cycle
+    stop = (FIRST_REFRESH_CYCLES + (options.refreshes - 1) * options.interval
+            + EXTRA_CYCLES) * cycle
     name = "whole_timer" if options.timer else "whole"
     source = "the internal timer" if options.timer else "CLK"
     wave = stimulus.simulate(corner, name, f"whole circuit from EN on {source}, "

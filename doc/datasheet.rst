@@ -147,7 +147,8 @@ switch passes only whole pulses, and no phase of the sequencer's clock is shorte
 phase of its sources. A switch leaves the clock low for 1 to 4 ms (logic bench). If the old
 clock stops before it is released, a counter clears it after four periods of the new one.
 CKSEL high enables the oscillator, which runs until it has been released. RI passes a
-synchroniser as TM does and is taken at the start of each refresh, so a hold has one length.
+synchroniser as TM does and is taken at the start of each refresh, so a hold has one length,
+and the hold that follows START ends at cycle 32 in every interval.
 
 Internal timer and long hold
 ----------------------------

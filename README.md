@@ -64,7 +64,7 @@ after EN has passed a two-stage synchroniser. The sequencer's clock comes from a
 switch: the selected source is enabled at its second falling edge, the old one released at
 its own, and no phase of the sequencer's clock is shorter than the same phase of its sources.
 So S2 first opens about 6.5 cycles after EN. RI and TM pass synchronisers, and RI is taken at
-the start of each refresh. The production screen runs on CLK (doc/screen.rst).
+the start of each refresh, so the hold that follows START ends at cycle 32 in every interval. The production screen runs on CLK (doc/screen.rst).
 
 ## Corners
 
@@ -127,7 +127,7 @@ benches that hold it.
 |---|---|---|---|
 | whole | benches/whole.py | trim search, then 77 ms of the whole circuit and sequencer from EN on CLK: output error, refresh step, supply current | function_typ, function, supply_current, refresh_step |
 | whole_osc | benches/whole.py --timer --refreshes 1 | the same on the internal timer with CLK held low, over START and one refresh, the current over one whole period | timer_function_typ, timer_function, timer_supply_current, timer_refresh_step |
-| whole_66, whole_132, whole_264 | benches/whole.py --interval N --refreshes 1 | the same on CLK at the longer intervals over START and one refresh, at tt (make long) | none |
+| whole_66, whole_132, whole_264 | benches/whole.py --interval N | the same on CLK at the longer intervals over START and two refreshes, at tt (make long) | none |
 | osc | benches/osc.sp | the bias and the oscillator from enable: frequency, start, edges, duty, current | osc_frequency, osc_current, osc_start, osc_edge, osc_frequency_mismatch |
 | startup | benches/startup.py | the whole circuit from EN at two phases against CLK: settling | settle |
 | tm10 | benches/tm10.py | TM=10 entered mid-hold, from TM=01 and in cycles 0 to 2: HOLD shift | tm10_hold_shift |
