@@ -845,12 +845,14 @@ The idle oscillator broke the static decks' operating point.
    and the timer's period) run with that shunt, and VOUT at code 32 moved by 50 uV, mostly from
    the bias's new leg.
 
-Every whole-circuit run spent a minute failing to find its operating point.
-   Before EN the level shifters' inputs are all low, and gmin and source stepping failed after
-   about a minute before the transient operating point succeeded (1 to 2 minutes of each 6 to
-   15 minute run in CI). The runs now take the transient operating point at once. The whole
-   bench at tt gave the same figures before and after (2.8844 uA, 0.0103 mV, 0.9738 mV) and its
-   operating point took 6 s in place of 60.
+A shortcut to the operating point that did not hold at every corner.
+   Before EN the level shifters' inputs are all low, and gmin and source stepping fail after
+   about a minute before the transient operating point succeeds. Taking the transient operating
+   point at once (optran 1 0 0) gave the same whole-bench figures at tt in 6 s in place of 60,
+   but once the oscillator was in the netlist it failed at slow_cold and fast_hot in every
+   whole-circuit run of a clean-clone CI, and a longer or ramped transient operating point
+   failed at tt. ngspice's own sequence succeeds at all three corners (hand runs of the whole
+   and whole_osc decks), so the whole-circuit runs use it again.
 
 The whole circuit on the timer was slow.
    With the sequencer's code models in a deck ngspice cuts trtol to 1, and then every edge of

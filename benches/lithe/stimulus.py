@@ -143,10 +143,6 @@ def run_body(corner, code, enable, stop, data, modes=((0.0, 0),), loads=LOADS, t
         body += f"Vtrim{bit} trim{bit}_s vss dc {corner.vddl * value}\nRtrim{bit} trim{bit}_s trim{bit} 1k\n"
     body += ".control\nset num_threads=1\n"
     body += "save " + " ".join(VECTORS) + "\n"
-    # Before EN the level shifters' inputs are all low, and gmin and source stepping fail
-    # there after a minute of iterations before the transient operating point succeeds. It
-    # is taken at once, with ngspice's own step and length.
-    body += "optran 1 0 0 100n 10u 0\n"
     body += f"tran 10u {stop} 0 10u\n"
     body += f"set wr_singlescale\nwrdata {data} " + " ".join(VECTORS) + "\nquit\n.endc\n"
     return body
