@@ -560,7 +560,7 @@ Model droop was the droop bench again (R20).
    Q_S2 and the peak charge of S2's edge from a 1.2 ms run of lithe_hold alone (HOLD and GUARD
    held at the held level, MID on VBGF through S1 and Rs), I_leak from the operating point of
    the hold state and Ch from an AC run of the same cell, and its droop is the largest of
-   |Q_peak|, |Q_S2| and |Q_S2 + I_leak T| over Ch. With MID held by a source the first try
+   the sizes of Q_peak, Q_S2 and Q_S2 + I_leak T over Ch. With MID held by a source the first try
    gave a peak of 0.24 fC where the droop bench showed 18 uV. MID is a light node behind Rs,
    so most of S2's channel charge goes to HOLD, and G had been left closed in the edge run. With
    MID on Rs and G open, as in a refresh, the model gives 15.8, 12.6 and 20.9 uV at tt,

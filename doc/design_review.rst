@@ -414,6 +414,6 @@ or run that covers it and says whether it exists yet.
      - The CPU-time budget rested on old figures, and whole_osc and droop_long at three corners
        could push CI over 30 minutes.
      - minor
-     - The failed operating-point search of every whole-circuit run is skipped (same figures at tt),
-       and CI is timed again once everything is built.
+     - trtol stays at 7 in the whole-circuit runs (ngspice cuts it to 1 with code models), and
+       whole_osc runs START and one refresh. CI is timed again once everything is built.
      - Wall time of the clean-clone CI (to run).

@@ -199,10 +199,6 @@ CPU time of CI
 --------------
 
 The last clean-clone CI took 24.5 to 25.5 minutes, of which 22.5 were signoff/lithe.toml's rows.
-Every whole-circuit run started with an operating point that tried gmin and source stepping
-(one to two minutes, failing) before the transient operating point that succeeds. Starting with
-the transient operating point at once takes seconds and gives the same figures (whole at tt:
-2.8844 uA, 0.0103 mV and 0.9738 mV before and after), and over the 27 whole-circuit runs of CI it
-saves 25 to 50 CPU minutes. whole_osc at three corners costs about 20 CPU minutes, and
-droop_long about 2 CPU minutes a corner (three 355 ms runs for the convergence check; a 267 ms
-run at tt took 100 s alone). The whole CI run is timed again once all is built.
+whole_osc at three corners and droop_long (three 355 ms runs for the convergence check; a
+267 ms run at tt took 100 s alone) add to that, and the whole CI run is timed again once all
+is built. What it took, and what was changed to fit, is in doc/design_notes.rst.
