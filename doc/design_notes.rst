@@ -837,6 +837,13 @@ Kick on the bias when the oscillator is switched.
    onto NBIAS. That happens only when CKSEL changes. The cascode bias costs 25 nA at all times,
    and with it the whole circuit at tt on CLK draws 2.911 uA (2.884 uA before).
 
+Open: a start from an operating point with the timer enabled.
+   The timer starts from OSCEN's edge, which its two kick capacitors need. A static deck that
+   held OSCEN high from its operating point (lithe_analog in a hold, tt) oscillated with a
+   maximum step of 2 us, but stayed with OSC high for 5 ms with a maximum step of 10 us (hand
+   runs). In the IP OSCEN always rises after EN, but a supply ramp with EN and CKSEL already
+   high has not been simulated, and the cause of the stall was not analysed.
+
 The idle oscillator broke the static decks' operating point.
    With lithe_osc in lithe_analog, disabled, the trim search's operating point failed in every
    method (tt, at the bandgap's npn13G2), although it converged by dynamic gmin stepping with a
