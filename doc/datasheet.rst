@@ -180,8 +180,9 @@ the frequency moves by +1.8 % and -0.8 % (``make osc``, plotted below). A hold i
 cycles of the timer, so on the timer every interval lasts 0.83 to 1.25 times as long as on
 CLK. The production screen must run on CLK.
 
-RI lengthens the hold and cuts the core's share of the current. The table below comes from
-``make long`` (its runs are named in it). The droop is the worst deviation of HOLD over the
+RI lengthens the hold and cuts the core's share of the current, from 2.91 uA at 33 cycles to
+2.31 uA at 264 on CLK at tt, with the same refresh step of 0.010 mV (the internal timer adds
+about 33 nA). The table below comes from ``make long`` (its runs are named in it). The droop is the worst deviation of HOLD over the
 hold at 70 C. The model and the droop benches agree, and the simulated droop stays far inside
 500 uV at 264 cycles, but the models carry almost no leakage. In silicon the droop budget
 allows 100 fA into HOLD, which over 263 ms gives 660 uV and the pedestal allowance, beyond the
