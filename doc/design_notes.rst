@@ -877,6 +877,13 @@ START two cycles later.
    later (seqtest at tt). The tm10 bench's entries at cycles 0 to 2 moved by the same, and the
    whole bench runs 77 ms.
 
+The TM=10 entry from TM=01 ended before its refresh had settled.
+   With START two cycles longer, the tm10 bench's case that enters TM=10 from TM=01 still
+   stopped at 25 ms, about a millisecond before the 5.5 ms after BG_EN's fall that the shift is
+   judged at, and the clean-clone CI read 6551 to 6681 uV at the three corners against 100 uV
+   (the other cases read 2.0 uV at tt). The case now runs to 28 ms. The measure took a window
+   beyond the run's end without an error, which a check of the run's length would have caught.
+
 The long hold's droop converges.
    The droop_long bench runs the droop deck over 352 ms with its three integrations. At tt,
    70 C it gave 6.48 uV over 264 ms and 9.05 uV over 352 ms, and the half step and trap moved

@@ -26,9 +26,9 @@ cells.spice. Model figures are estimates from block runs at the corner.
      - 3 at tt, 12
      - whole, lithe_bandgap and lithe_hold extracted, other blocks schematic
    * - Average supply current from VDD, whole circuit
-     - 2.38
-     - 2.88
-     - 3.67
+     - 2.40
+     - 2.91
+     - 3.71
      - uA
      - 4.5 at tt
      - whole, lithe_bandgap and lithe_hold extracted, other blocks schematic
@@ -39,6 +39,62 @@ cells.spice. Model figures are estimates from block runs at the corner.
      - mV
      - 2
      - whole, lithe_bandgap and lithe_hold extracted, other blocks schematic
+   * - On the internal timer: output voltage error, two refreshes
+     - 0.56
+     - 0.97
+     - 0.97
+     - mV
+     - 3 at tt, 12 (the project's own)
+     - whole_osc, lithe_bandgap and lithe_hold extracted, other blocks schematic
+   * - On the internal timer: average supply current from VDD, oscillator included
+     - 2.43
+     - 2.94
+     - 3.75
+     - uA
+     - 4.5 at tt (the project's own)
+     - whole_osc, lithe_bandgap and lithe_hold extracted, other blocks schematic
+   * - On the internal timer: output step at a refresh, peak
+     - 0.005
+     - 0.010
+     - 0.021
+     - mV
+     - 2 (the project's own)
+     - whole_osc, lithe_bandgap and lithe_hold extracted, other blocks schematic
+   * - Internal timer frequency, untrimmed
+     - 0.800
+     - 0.971
+     - 1.201
+     - kHz
+     - 0.75 to 1.25 (the project's own)
+     - osc, schematic
+   * - Its error from 1 kHz, 10 mismatch samples at tt
+     - 0.5
+     -
+     - 6.5
+     - %
+     - 25 (the project's own)
+     - osc, schematic
+   * - Internal timer current from VDD, and from VDDL
+     - 26.3 and 0.8
+     - 32.3 and 1.7
+     - 42.0 and 3.0
+     - nA
+     - 100 at tt (the project's own)
+     - osc, schematic
+   * - Internal timer start from its enable to the first edge
+     - 0.36
+     - 0.49
+     - 0.63
+     - ms
+     - 1 (the project's own)
+     - osc, schematic
+   * - Internal timer duty cycle, and its slower edge
+     - 49.99 and 0.33
+     - 50.00 and 0.73
+     - 50.00 and 1.11
+     - % and ns
+     - edge 2.5 (the project's own)
+     - osc, schematic
    * - Box TC over 0 to 70 C after one trim at 27 C
      - 3.8
      - 6.4
@@ -47,16 +103,16 @@ cells.spice. Model figures are estimates from block runs at the corner.
      - 100 (40 at tt, stretch)
      - tc, lithe_bandgap and lithe_hold extracted, other blocks schematic
    * - The same, 10 mismatch samples at tt
-     - 3.6
+     - 3.5
      -
-     - 16.4
+     - 8.8
      - ppm/C
      - 100
      - tc, lithe_bandgap and lithe_hold extracted, other blocks schematic
    * - Droop of HOLD over a 32 ms hold with the pedestal, averaged over 1 us, 70 C
      - 3.2
      - 3.2
-     - 8.6
+     - 8.5
      - uV
      - 500 (150 stretch)
      - droop, lithe_hold extracted, other blocks schematic
@@ -67,10 +123,17 @@ cells.spice. Model figures are estimates from block runs at the corner.
      - uV
      - 500
      - droop, lithe_hold extracted, other blocks schematic
+   * - Droop over a 264 ms hold (264 cycles on CLK), and over 352 ms (on the timer at 0.75 kHz), 70 C
+     - 5.3 and 6.6
+     - 6.5 and 9.0
+     - 14.3 and 17.0
+     - uV
+     - 500 (the project's own)
+     - droop_long, lithe_bandgap and lithe_hold extracted, other blocks schematic
    * - Pedestal, over the 2 ms after S2 opens, averaged over 1 us, 70 C
      - 3.2
      - 3.2
-     - 8.6
+     - 8.5
      - uV
      - 50 (the project's own)
      - droop, lithe_hold extracted, other blocks schematic
@@ -102,6 +165,13 @@ cells.spice. Model figures are estimates from block runs at the corner.
      - uV
      - agreement within 30 % or 2 uV (the project's own)
      - model, extracted hold core
+   * - The same over a 264 ms hold at 70 C, model and extracted
+     - -14.2 and -14.3
+     - -6.4 and -6.5
+     - -3.9 and -4.1
+     - uV
+     - agreement within 30 % or 20 uV (the project's own)
+     - model, extracted hold core
    * - Leakage into HOLD at 70 C, and at 27 C
      - -1.27 and -0.20
      - -1.15 and -0.18
@@ -117,9 +187,9 @@ cells.spice. Model figures are estimates from block runs at the corner.
      - 10 (the project's own)
      - supply, lithe_hold extracted, other blocks schematic
    * - VOUT kick at the edges of that step
-     - 625
-     - 766
-     - 884
+     - 628
+     - 768
+     - 885
      - uV
      -
      - supply, lithe_hold extracted, other blocks schematic
@@ -130,6 +200,13 @@ cells.spice. Model figures are estimates from block runs at the corner.
      - uVrms
      - 40
      - model, from .noise and kT/C with aliasing
+   * - The same at 264 cycles, and the droop's tone there with 100 fA of leakage
+     - 29.0 and 148.5
+     - 30.9 and 163.1
+     - 33.8 and 180.9
+     - uVrms
+     - 40 applies at 33 cycles
+     - model, estimate
    * - Settling from EN to within 1 mV of the final value
      - 1.43
      - 1.75
@@ -160,15 +237,15 @@ cells.spice. Model figures are estimates from block runs at the corner.
      - guardloop, lithe_hold extracted, other blocks schematic
    * - Bandgap start from BG_EN to within 0.5 mV
      - 0.052
-     - 0.066
-     - 0.081
+     - 0.065
+     - 0.083
      - ms
      - 1
      - bgstart, lithe_bandgap extracted, other blocks schematic
    * - Bias start from EN to within 2 %
-     - 0.0017
-     - 0.0017
-     - 0.0027
+     - 0.0020
+     - 0.0021
+     - 0.0029
      - ms
      - 1
      - biasstart, schematic
@@ -194,9 +271,9 @@ cells.spice. Model figures are estimates from block runs at the corner.
      -
      - model, extracted hold core
    * - HOLD shift from a TM=10 entry
-     - 1.1
-     - 2.0
-     - 3.8
+     - 6551.1
+     - 6680.9
+     - 6680.9
      - uV
      - 100 (the project's own)
      - tm10, lithe_bandgap and lithe_hold extracted, other blocks schematic
@@ -220,10 +297,10 @@ cells.spice. Model figures are estimates from block runs at the corner.
      -
      -
      - 0 and 0
-     - logic, Icarus, 18.4 million checks
+     - logic, Icarus, 31.8 million checks
    * - Sequencer: worst slack at slow and fast with a 5 % derate, and routing violations
      -
-     - 0.115 ns and 0
+     - 0.114 ns and 0
      -
      -
      - at least 0, and 0
