@@ -877,12 +877,14 @@ START two cycles later.
    later (seqtest at tt). The tm10 bench's entries at cycles 0 to 2 moved by the same, and the
    whole bench runs 77 ms.
 
-The TM=10 entry from TM=01 ended before its refresh had settled.
-   With START two cycles longer, the tm10 bench's case that enters TM=10 from TM=01 still
-   stopped at 25 ms, about a millisecond before the 5.5 ms after BG_EN's fall that the shift is
-   judged at, and the clean-clone CI read 6551 to 6681 uV at the three corners against 100 uV
-   (the other cases read 2.0 uV at tt). The case now runs to 28 ms. The measure took a window
-   beyond the run's end without an error, which a check of the run's length would have caught.
+Open: the TM=10 entry from TM=01 moves HOLD by 6.6 mV.
+   Since the clock switch and the refresh interval were added, the tm10 bench's case that
+   enters TM=10 from TM=01 reads 6551 to 6681 uV at the three corners against 100 uV (the
+   clean-clone CI of this change, and a rerun of signoff sim tm10 at the three corners), while
+   the entries mid-hold and at cycles 0 to 2 read 2.0 uV at tt. Running the case to 28 ms in
+   place of 25 ms did not change it, so the end of the run is not the cause. The case's events
+   show TM=01 left at cycle 3 and the TM=10 refresh following; the cause has not been analysed,
+   and the row stands on signoff/pending with its figure.
 
 The long hold's droop converges.
    The droop_long bench runs the droop deck over 352 ms with its three integrations. At tt,
