@@ -881,7 +881,7 @@ Open: the TM=10 entry from TM=01 moves HOLD by 6.6 mV.
    Since the clock switch and the refresh interval were added, the tm10 bench's case that
    enters TM=10 from TM=01 reads 6681, 6608 and 6551 uV at tt,
    slow_cold and fast_hot against 100 uV (the clean-clone CI of this change, and the same in a
-   rerun of signoff sim tm10), while
+   rerun of signoff sim tm10 at tt and fast_hot), while
    the entries mid-hold and at cycles 0 to 2 read 2.0 uV at tt. Running the case to 28 ms in
    place of 25 ms did not change it, so the end of the run is not the cause. The case's events
    show TM=01 left at cycle 3 and the TM=10 refresh following; the cause has not been analysed,
