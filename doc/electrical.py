@@ -119,7 +119,7 @@ def rows(ip, hold, core):
     add("Output step at a refresh, peak", spread(ip, "whole", "step_mv", digits=3), "mV", "2",
         whole)
     timer = f"whole_osc, {ip.netlists('whole_osc', 'tt')}"
-    add("On the internal timer: output voltage error, two refreshes",
+    add("On the internal timer: output voltage error, START and one refresh",
         spread(ip, "whole_osc", "vout_error_mv", digits=2), "mV", "3 at tt, 12 (the project's own)",
         timer)
     add("On the internal timer: average supply current from VDD, oscillator included",

@@ -39,7 +39,7 @@ cells.spice. Model figures are estimates from block runs at the corner.
      - mV
      - 2
      - whole, lithe_bandgap and lithe_hold extracted, other blocks schematic
-   * - On the internal timer: output voltage error, two refreshes
+   * - On the internal timer: output voltage error, START and one refresh
      - 0.56
      - 0.97
      - 0.97
