@@ -14,7 +14,8 @@ REFERENCE = (((0.0, 0),), 40.5e-3)
 # synchroniser takes a word at the fourth rising edge after it changes, START's S2 opens at
 # 6.5 ms and the first refresh after START has its cycle 0 at 36.5 ms. Each run ends 5.5 ms
 # after BG_EN last falls, so that the refresh's own transient on HOLD has died away before the
-# end is judged.
+# end is judged. From TM=01 the change falls in cycle 1 of the refresh that TM=01 runs from
+# reset, before S2 closes, so that case has no disturbed hold to judge.
 CASES = {
     "hold": (((0.0, 0), (15.0e-3, 2)), 30e-3),
     "trim": (((0.0, 1), (10.0e-3, 2)), 28e-3),
@@ -60,8 +61,12 @@ def main():
         wave = waves[case]
         print(f"case {case}, TM=10 set at {modes[-1][0] * 1e3:.1f} ms")
         stimulus.print_events(wave, half, measure.rising_edges(wave["time"], wave["bgen"], half))
-        shift = measure.hold_shift(wave["time"], wave["hold"], wave["vbg"], wave["s2"],
-                                   wave["bgen"], half, modes[-1][0], baseline=baseline)
+        parts = measure.shift_parts(wave["time"], wave["hold"], wave["vbg"], wave["s2"],
+                                    wave["bgen"], half, modes[-1][0], baseline=baseline)
+        for part, move, when in parts:
+            print(f"  {part} at {when * 1e3:.3f} ms: {move * 1e6:.2f} uV")
+        part, shift, when = max(parts, key=lambda item: item[1])
+        print(f"  worst: {part} at {when * 1e3:.3f} ms")
         print(f"hold_shift_{case}_uv = {shift * 1e6:.2f}")
         worst = max(worst, shift)
     print(f"hold_shift_uv = {worst * 1e6:.2f}")

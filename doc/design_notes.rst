@@ -877,15 +877,17 @@ START two cycles later.
    later (seqtest at tt). The tm10 bench's entries at cycles 0 to 2 moved by the same, and the
    whole bench runs 77 ms.
 
-Open: the TM=10 entry from TM=01 moves HOLD by 6.6 mV.
-   Since the clock switch and the refresh interval were added, the tm10 bench's case that
-   enters TM=10 from TM=01 reads 6681, 6608 and 6551 uV at tt,
-   slow_cold and fast_hot against 100 uV (the clean-clone CI of this change, and the same in a
-   rerun of signoff sim tm10 at tt and fast_hot), while
-   the entries mid-hold and at cycles 0 to 2 read 2.0 uV at tt. Running the case to 28 ms in
-   place of 25 ms did not change it, so the end of the run is not the cause. The case's events
-   show TM=01 left at cycle 3 and the TM=10 refresh following; the cause has not been analysed,
-   and the row stands on signoff/pending with its figure.
+The tm10 bench took the TM=01 refresh's own sample for a TM=10 shift.
+   From TM=01, TM=10 is set at 10 ms, in cycle 1 of the refresh that TM=01 runs from reset,
+   with S2 still open. The bench judged every change with S2 open as a disturbed hold, up to
+   the next BG_EN rising edge, so it took in the TM=01 sample at 10.5 ms. There SEL2 puts
+   ATEST, near 0 V since reset, onto VBG, and HOLD follows VBGF by 6.7 mV for a few
+   microseconds. A disturbed hold is now judged only when the change falls in a hold (S2 open
+   and BG_EN low), and the bench prints every part of its figure with its time. The case reads
+   2.04, 1.10 and 3.79 uV at tt, slow_cold and fast_hot, from the TM=10 refresh whose S2 opens
+   at 18.5 ms, like the other cases (``signoff sim signoff/lithe.toml tm10`` at each corner,
+   both cores extracted). At tt the half step and trap gave 2.040 and 2.033 against 2.035 uV
+   (hand runs of the trim and reference decks).
 
 The long hold's droop converges.
    The droop_long bench runs the droop deck over 352 ms with its three integrations. At tt,

@@ -140,11 +140,12 @@ def switch(time, closes, opens, high=3.0):
 
 
 def refresh_case(hold_error=0.0, hold_step=0.0, first_error=0.0, spike=0.0, late_step=0.0,
-                 stop=0.048):
+                 sample_dip=0.0, stop=0.048):
     """A mode change at 32 ms, then two refreshes: BG_EN high 34.5 to 38.5 ms and 38.6 to
     42.5 ms, S2 closed 36.5 to 37.5 ms and 40.5 to 41.5 ms. first_error and hold_error are left
     on HOLD after the first and the second refresh; hold_step moves HOLD at 33 ms, in the hold
     before them; spike is a transient on HOLD from 34.6 to 35.5 ms, after BG_EN rises;
+    sample_dip is a transient on HOLD from 36.5 to 36.51 ms, as the first refresh's S2 closes;
     late_step moves HOLD at 44 ms, after the last refresh."""
     time = timeline(stop)
     vbg = np.full_like(time, 1.2)
@@ -154,6 +155,7 @@ def refresh_case(hold_error=0.0, hold_step=0.0, first_error=0.0, spike=0.0, late
     hold[time >= 0.033] += hold_step
     hold[(time >= 0.0346) & (time < 0.0355)] += spike
     hold[time >= 0.0365] = 1.2
+    hold[(time >= 0.0365) & (time < 0.03651)] -= sample_dip
     hold[time >= 0.0375] = 1.2 + first_error
     hold[time >= 0.0405] = 1.2
     hold[time >= 0.0415] = 1.2 + hold_error
@@ -191,6 +193,31 @@ def test_hold_shift_leaves_out_the_refresh_transient():
 @pytest.mark.parametrize("step", [2e-4, -2e-4])
 def test_hold_shift_sees_a_lasting_shift_after_the_last_refresh(step):
     assert shift(refresh_case(late_step=step)) == pytest.approx(2e-4, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [0.035, 0.036])
+def test_hold_shift_of_a_change_inside_a_refresh_leaves_out_its_sample(change):
+    # BG_EN high and S2 still open at the change: the refresh's own sample is no disturbed hold
+    case = refresh_case(spike=1e-4, sample_dip=6.7e-3)
+    assert shift(case, change=change) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_hold_shift_of_a_change_with_s2_closed_judges_the_refreshes_alone():
+    assert shift(refresh_case(sample_dip=6.7e-3), change=0.037) == pytest.approx(0.0, abs=1e-12)
+    assert shift(refresh_case(hold_error=3e-4), change=0.037) == pytest.approx(3e-4, rel=1e-6)
+
+
+def test_shift_parts_name_each_part_and_its_time():
+    time, hold, vbg, s2, bgen = refresh_case(hold_step=-2e-4, hold_error=3e-4)
+    parts = measure.shift_parts(time, hold, vbg, s2, bgen, 1.5, 0.032)
+    assert [part for part, _, _ in parts] == ["disturbed hold", "refresh, S2 opens",
+                                              "refresh, S2 opens", "end of run"]
+    assert parts[0][1] == pytest.approx(2e-4, rel=1e-6)
+    assert parts[0][2] == pytest.approx(0.033, abs=1e-4)
+    assert parts[1][1] == pytest.approx(0.0, abs=1e-12)
+    assert parts[2][1] == pytest.approx(3e-4, rel=1e-6)
+    assert parts[2][2] == pytest.approx(0.0415, abs=1e-4)
+    assert parts[3][2] == pytest.approx(time[-1])
 
 
 def test_hold_shift_of_a_run_that_ends_too_soon_fails():

@@ -104,17 +104,19 @@ def refresh_error(time, hold, vbg, s2, threshold, after, settle=0.5e-3, lead=1e-
     return error_at_opening(time, hold, vbg, opens[0], settle, lead)
 
 
-def hold_shift(time, hold, vbg, s2, bgen, threshold, change, baseline=0.0, settle=0.5e-3,
-               lead=1e-6, quiet=5e-3):
-    """Largest move of HOLD caused by a mode change at time change.
+def shift_parts(time, hold, vbg, s2, bgen, threshold, change, baseline=0.0, settle=0.5e-3,
+                lead=1e-6, quiet=5e-3):
+    """Each part of the move of HOLD caused by a mode change at time change, as (part, move,
+    time where it is taken).
 
-    Three parts are judged. A disturbed hold: HOLD from the change until the next refresh
-    starts (BG_EN rises), when S2 is open at the change. A corrupted refresh: each refresh
-    after the change, its error (HOLD settle after S2 opens against VBG just before) less
-    baseline, the error of a normal refresh at the same corner. A lasting shift afterwards:
-    HOLD at the end of the run against HOLD settle after the last S2 opening; the run must end
-    at least quiet after the last BG_EN falling edge. The transients that every refresh puts on
-    HOLD at its BG_EN edges belong to the refresh, not to the mode change, and are left out."""
+    Three parts are judged. A disturbed hold, when the change falls in a hold (S2 open and
+    BG_EN low): HOLD from the change until the next refresh starts (BG_EN rises). A corrupted
+    refresh: each refresh whose S2 opens after the change, its error (HOLD settle after S2 opens
+    against VBG just before) less baseline, the error of a normal refresh at the same corner. A
+    lasting shift afterwards: HOLD at the end of the run against HOLD settle after the last S2
+    opening; the run must end at least quiet after the last BG_EN falling edge. The transients
+    that every refresh puts on HOLD while it runs belong to the refresh, not to the mode change,
+    and are left out."""
     value_at(time, hold, change)
     opens = [when for when in falling_edges(time, s2, threshold) if when > change]
     if not opens:
@@ -123,17 +125,27 @@ def hold_shift(time, hold, vbg, s2, bgen, threshold, change, baseline=0.0, settl
     if len(ends) and time[-1] < ends[-1] + quiet:
         raise MeasureError(f"the run ends {(time[-1] - ends[-1]) * 1e3:.3g} ms after BG_EN falls, "
                            f"under {quiet * 1e3:.3g} ms")
-    shifts = []
-    if s2[np.searchsorted(time, change)] < threshold:
+    parts = []
+    at = np.searchsorted(time, change)
+    if s2[at] < threshold and bgen[at] < threshold:
         starts = [when for when in rising_edges(time, bgen, threshold) if when > change]
         stop = starts[0] - lead if starts else time[-1]
-        window = (time >= change) & (time < stop)
-        shifts.append(np.max(np.abs(hold[window] - value_at(time, hold, change))))
+        window = np.nonzero((time >= change) & (time < stop))[0]
+        moves = np.abs(hold[window] - value_at(time, hold, change))
+        worst = int(np.argmax(moves))
+        parts.append(("disturbed hold", float(moves[worst]), float(time[window[worst]])))
     for opened in opens:
-        shifts.append(abs(error_at_opening(time, hold, vbg, opened, settle, lead) - baseline))
+        error = error_at_opening(time, hold, vbg, opened, settle, lead) - baseline
+        parts.append(("refresh, S2 opens", float(abs(error)), float(opened)))
     held = value_at(time, hold, opens[-1] + settle)
-    shifts.append(abs(hold[-1] - held))
-    return float(max(shifts))
+    parts.append(("end of run", float(abs(hold[-1] - held)), float(time[-1])))
+    return parts
+
+
+def hold_shift(time, hold, vbg, s2, bgen, threshold, change, **options):
+    """Largest move of HOLD caused by a mode change at time change (see shift_parts)."""
+    return max(move for _, move, _ in shift_parts(time, hold, vbg, s2, bgen, threshold, change,
+                                                   **options))
 
 
 def _area(time, value, when):
