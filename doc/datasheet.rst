@@ -61,9 +61,12 @@ EN        input     VDDL           high enables; low powers the IP down and rese
                                    sequencer
 TM[1:0]   input     VDDL           test mode
 TRIM[5:0] input     VDDL           static trim code, 32 is the middle
-VOUT      output    1.2 V          reference, for 20 to 200 pF of load
+VOUT      output    1.2 V          reference, for 20 to 200 pF of capacitive load. Its
+                                   output stage sources at most its 1.6 uA bias (tt), so
+                                   any DC or average draw must stay well below that
 ATEST     output    analog         test output, high impedance in normal operation; read it
-                                   with an input that draws under 5 nA
+                                   with an input that draws under 5 nA and adds at most
+                                   10 pF, because in TM=01 ATEST loads the bandgap's output
 ========= ========= ============== ==========================================================
 
 Electrical characteristics

@@ -174,9 +174,11 @@ def rows(ip, hold, core):
     add("Leakage into HOLD at 70 C, and at 27 C",
         pairs(ip, "model", "leakage_fa", "leakage_27c_fa", digits=2), "fA", "", model)
     supply = f"supply, {ip.netlists('supply', 'tt')}"
-    add("HOLD shift for a 0.3 V step of VDD during a hold, from 1 ms after each edge",
+    add("HOLD shift for a 0.3 V step of VDD in 10 us during a hold, 200 pF on VOUT, from 1 ms "
+        "after each edge",
         spread(ip, "supply", "hold_shift_uv"), "uV", "10 (the project's own)", supply)
-    add("VOUT kick at the edges of that step", spread(ip, "supply", "vout_move_uv", digits=0),
+    add("VOUT kick at the edges of a 0.3 V step of VDD in 10 us during a hold, 200 pF on VOUT",
+        spread(ip, "supply", "vout_move_uv", digits=0),
         "uV", "", supply)
     add("Output noise, 0.1 to 10 Hz, estimate", spread(ip, "model", "noise_uvrms"), "uVrms",
         "40", "model, from .noise and kT/C with aliasing")

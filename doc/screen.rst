@@ -6,15 +6,16 @@ with about 1 fA of junction leakage. That leakage is the reverse current of the 
 on HOLD that the guard does not bootstrap, the HOLD-side n+ of S2's nMOS half, which sits in
 the substrate at 1.2 V. Leakage in silicon is left to this screen, which reads
 the held voltage on ATEST in TM=10 (GUARD follows HOLD and the mux passes GUARD to ATEST) and
-fails a part whose hold leaks. The guard's offset is the same in both readings, so it drops
-out of their difference.
+fails a part whose hold leaks. The guard's offset, which the input's draw sets, drops out of
+the difference when both readings use the same input.
 
 Rule
 ----
 
 1. The part is tested at 70 C, the top of the specified range.
 2. TM=10 is entered and the first reading V1 is taken 8 ms after S2 opens. The second
-   reading V2 is taken 224 ms after V1, so both fall inside the same 256-cycle hold.
+   reading V2 is taken 224 ms after V1, so both fall inside the same 256-cycle hold. Both
+   readings are taken with the same input.
 3. The leakage droop over a normal hold is ``|V2 - V1| * 32 / (t2 - t1)``, with the times in
    ms (32/224 at the nominal times).
 4. The pedestal allowance of 50 uV (the pedestal budget of the hold core) is added.

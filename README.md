@@ -33,8 +33,8 @@ and its leakage is what the production screen measures.
 | EN | input | VDDL | high enables; low powers the IP down and resets the sequencer |
 | TM[1:0] | input | VDDL | test mode, see below |
 | TRIM[5:0] | input | VDDL | static trim code, 32 is the middle, about 2.4 mV a step |
-| VOUT | output | 1.2 V | reference to the ADC, 20 to 200 pF |
-| ATEST | output | analog | test output, high impedance in normal operation; read it with an input that draws under 5 nA |
+| VOUT | output | 1.2 V | reference to the ADC, for 20 to 200 pF of capacitive load. Its output stage sources at most its 1.6 uA bias (tt), so any DC or average draw must stay well below that |
+| ATEST | output | analog | test output, high impedance in normal operation; read it with an input that draws under 5 nA and adds at most 10 pF, because in TM=01 ATEST loads the bandgap's output |
 
 ## Refresh sequence
 
