@@ -179,14 +179,14 @@ cells.spice. Model figures are estimates from block runs at the corner.
      - fA
      -
      - model, extracted hold core
-   * - HOLD shift for a 0.3 V step of VDD during a hold, from 1 ms after each edge
+   * - HOLD shift for a 0.3 V step of VDD in 10 us during a hold, 200 pF on VOUT, from 1 ms after each edge
      - 1.9
      - 2.0
      - 2.2
      - uV
      - 10 (the project's own)
      - supply, lithe_hold extracted, other blocks schematic
-   * - VOUT kick at the edges of that step
+   * - VOUT kick at the edges of a 0.3 V step of VDD in 10 us during a hold, 200 pF on VOUT
      - 628
      - 768
      - 885
@@ -271,9 +271,9 @@ cells.spice. Model figures are estimates from block runs at the corner.
      -
      - model, extracted hold core
    * - HOLD shift from a TM=10 entry
-     - 6551.1
-     - 6680.9
-     - 6680.9
+     - 1.1
+     - 2.0
+     - 3.8
      - uV
      - 100 (the project's own)
      - tm10, lithe_bandgap and lithe_hold extracted, other blocks schematic

@@ -81,13 +81,12 @@ and tm10 at the two fast crossings (doc/corners.rst).
 
 ## Results
 
-The last clean-clone CI (commit 796a015, 51.5 minutes with other runs on the machine, against
-the 30 that CI aims at) ended SIGNOFF PASS on signoff/lithe_hold.toml and on
-signoff/lithe_bandgap.toml (zero DRC errors, an LVS match, the LEF check and their rows on the
-extracted netlists) and SIGNOFF FAIL on signoff/lithe.toml: 35 of 36 rows met at every corner,
-with both drawn cores extracted and every other block schematic, and every planted fault
-caught. The one miss, tm10_hold_shift in its TM=01 to TM=10 case, now stands on signoff/pending
-with its figure, so that configuration ends SIGNOFF OPEN. Only SIGNOFF PASS is signed off. signoff/pending still lists the guard,
+The last clean-clone CI (commit ae4ea4b, 17.5 minutes on 8 cores with nothing else running,
+against the 30 that CI aims at) ended SIGNOFF PASS on all three configurations:
+signoff/lithe_hold.toml and signoff/lithe_bandgap.toml (zero DRC errors, an LVS match, the LEF
+check and their rows on the extracted netlists), and signoff/lithe.toml with 36 of 36 rows met
+at every corner, with both drawn cores extracted and every other block schematic, and every
+planted fault caught. Only SIGNOFF PASS is signed off. signoff/pending still lists the guard,
 the buffer and the bias, whose locked limits for their drawn blocks have no configuration yet.
 doc/electrical.rst, the datasheet's electrical table, is written from these runs by
 `make datasheet`, with minimum, typical and maximum and the netlists of each run.
@@ -104,7 +103,7 @@ doc/electrical.rst, the datasheet's electrical table, is written from these runs
 | tc_stretch, tc_mismatch, ten samples (tc) | met | | |
 | phase_margin, bandgap_pm, guard_pm (pm, bgloop, guardloop) | met | met | met |
 | bandgap_start, bias_start (bgstart, biasstart) | met | met | met |
-| tm10_hold_shift, the project's own (tm10) | missed, 6680.9 uV | missed, 6607.6 uV | missed, 6551.1 uV |
+| tm10_hold_shift, the project's own (tm10) | met, 2.04 uV | met, 1.10 uV | met, 3.79 uV |
 | noise, model_droop, model_droop_long, model_droop_264, the last the project's own (model) | met | met | met |
 | droop_long, droop_long_timer, the project's own (droop_long, extracted core) | met | met | met |
 | osc_frequency, osc_start, osc_edge, the project's own (osc) | met | met | met |
