@@ -878,16 +878,17 @@ START two cycles later.
    whole bench runs 77 ms.
 
 The tm10 bench took the TM=01 refresh's own sample for a TM=10 shift.
-   From TM=01, TM=10 is set at 10 ms, in cycle 1 of the refresh that TM=01 runs from reset,
-   with S2 still open. The bench judged every change with S2 open as a disturbed hold, up to
-   the next BG_EN rising edge, so it took in the TM=01 sample at 10.5 ms. There SEL2 puts
-   ATEST, near 0 V since reset, onto VBG, and HOLD follows VBGF by 6.7 mV for a few
-   microseconds. A disturbed hold is now judged only when the change falls in a hold (S2 open
-   and BG_EN low), and the bench prints every part of its figure with its time. The case reads
-   2.04, 1.10 and 3.79 uV at tt, slow_cold and fast_hot, from the TM=10 refresh whose S2 opens
-   at 18.5 ms, like the other cases (``signoff sim signoff/lithe.toml tm10`` at each corner,
-   both cores extracted). At tt the half step and trap gave 2.040 and 2.033 against 2.035 uV
-   (hand runs of the trim and reference decks).
+   From TM=01, TM=10 is set at 10 ms, in cycle 1 of the refresh that TM=01 runs from reset, with
+   S2 still open. The bench judged every change with S2 open as a disturbed hold, up to the next
+   BG_EN rising edge, so it took in the TM=01 sample at 10.5 ms. There SEL2 puts ATEST, near 0 V
+   since reset, onto VBG, and HOLD follows VBGF down by 6.68 mV at 10.506 ms and is back within
+   1 mV 90 us later (the trim case's run at tt, both cores extracted). A disturbed hold is now
+   judged only when the change falls in a hold (S2 open and BG_EN low), and the bench prints
+   every part of its figure with its time. The case reads 2.04, 1.10 and 3.79 uV at tt,
+   slow_cold and fast_hot, from the TM=10 refresh whose S2 opens at 18.5 ms, like the other
+   cases (``signoff sim signoff/lithe.toml tm10`` at each corner, both cores extracted). At tt
+   the half step and trap gave 2.040 and 2.033 against 2.035 uV (hand runs of the trim and
+   reference decks).
 
 The long hold's droop converges.
    The droop_long bench runs the droop deck over 352 ms with its three integrations. At tt,
